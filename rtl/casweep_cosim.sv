@@ -3,7 +3,7 @@
 
 module casweep_cosim #(
   parameter int TRIM_BUDGET   = 1000,
-  parameter int SELECT_BUDGET = 800,
+  parameter int SELECT_BUDGET = 1000,
   parameter int STATUS_BUDGET = 1000,
   parameter int COSIM_DELAY   = 100
 ) (

@@ -12,11 +12,15 @@ module casweep_position (
 );
 
   logic [4:0] next_position;
+  logic [4:0] staged_position;
 
-  assign next_position = position + 5'd1;
-  assign root          = position[0];
+  assign next_position   = position + 5'd1;
+  assign staged_position = position + 5'd2;
+  assign root            = position[0];
 
-  // Step and load the select of the half that the root will pick
+  // Step, and stage the next select of the half that the new root leaves
+  // mux16 takes the staged select into that half only after the root has left it, so
+  // the half is idle for most of the 1.5 ns in which the select settles.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       position <= 5'd0;
@@ -25,9 +29,9 @@ module casweep_position (
     end else if (step) begin
       position <= next_position;
       if (next_position[0])
-        selo <= next_position[3:1];
+        sele <= staged_position[3:1];
       else
-        sele <= next_position[3:1];
+        selo <= staged_position[3:1];
     end
 
 endmodule

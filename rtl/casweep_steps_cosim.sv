@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 
 module casweep_steps_cosim #(
-  parameter int SELECT_BUDGET = 800,
+  parameter int SELECT_BUDGET = 1000,
   parameter int COSIM_DELAY   = 100
 ) (
   input  logic [0:1] in,
