@@ -16,8 +16,8 @@ ain [ckl rst_n sweep dec] [ckl_d rst_n_d sweep_d dec_d] ctrl_in
 
 * run the logic in Icarus
 * The including bench defines the d_cosim model ctrl_logic (benches/ctrl_logic.inc).
-* Each output reaches the bridge exactly its clock-to-output budget after ckl rises:
-* 0.8 ns for root, sele and selo, 1.0 ns for the rest. The wrapper holds the budget less 100 ps and d_cosim the 100 ps, which keeps
+* Each output reaches the bridge exactly its clock-to-output budget, 1.0 ns, after ckl
+* rises. The wrapper holds the budget less 100 ps and d_cosim the 100 ps, which keeps
 * ngspice from backing up past an output that Icarus has already made, as long as the
 * step limit stays under 100 ps.
 * The input and output bridges add 1 ps each.

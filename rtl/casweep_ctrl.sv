@@ -22,6 +22,7 @@ module casweep_ctrl (
   logic       sweep_sync;
   logic       stepping;
   logic [4:0] position;
+  logic       decision;
 
   casweep_reset_sync reset_sync (
     .clk      (ckl),
@@ -36,14 +37,23 @@ module casweep_ctrl (
     .q     (sweep_sync)
   );
 
+  // Capture the comparator on the falling clock, which comes with the next sample
+  // At the slow corners the latch resolves 530 to 730 ps after its strobe, later than the
+  // rising clock, so it is read at the start of the next sample instead.
+  always_ff @(negedge ckl or negedge reset_n)
+    if (!reset_n)
+      decision <= 1'b0;
+    else
+      decision <= dec;
+
   casweep_cal calibration (
-    .clk     (ckl),
-    .rst_n   (reset_n),
-    .dec     (dec),
-    .trim    (trim),
-    .cal     (cal),
-    .done    (done),
-    .cal_sat (cal_sat)
+    .clk      (ckl),
+    .rst_n    (reset_n),
+    .decision (decision),
+    .trim     (trim),
+    .cal      (cal),
+    .done     (done),
+    .cal_sat  (cal_sat)
   );
 
   assign stepping = done & sweep_sync;
@@ -62,7 +72,7 @@ module casweep_ctrl (
     .clk           (ckl),
     .rst_n         (reset_n),
     .active        (stepping),
-    .dec           (dec),
+    .decision      (decision),
     .position      (position),
     .edge_position (edge_position),
     .found         (found),

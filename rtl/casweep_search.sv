@@ -5,7 +5,7 @@ module casweep_search (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       active,
-  input  logic       dec,
+  input  logic       decision,
   input  logic [4:0] position,
   output logic [4:0] edge_position,
   output logic       found,
@@ -13,7 +13,6 @@ module casweep_search (
 );
 
   logic [2:0] issued;
-  logic       dec_read;
   logic [4:0] paired;
   logic [4:0] count;
   logic       complete;
@@ -24,19 +23,18 @@ module casweep_search (
   logic       rising;
   logic       wrap_rising;
 
-  // Pair the registered decision with the position issued three edges ago
-  // dec is read two edges after its position is issued and is held one edge
-  // more, so that the decision goes straight into a flip-flop.
+  // Pair the captured decision with its position
+  // decision was captured on the last falling edge and belongs to the strobe before it,
+  // whose position was issued two rising edges before position.
   assign paired = position - 5'd2;
 
   // A crossing within the sweep, and the one from its last to its first decision
-  assign rising      = dec_read & ~last_dec & (!crossed || paired < lowest);
+  assign rising      = decision & ~last_dec & (!crossed || paired < lowest);
   assign wrap_rising = first_dec & ~last_dec & (!crossed || paired < lowest);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       issued        <= 3'b000;
-      dec_read      <= 1'b0;
       count         <= 5'd0;
       complete      <= 1'b0;
       first_dec     <= 1'b0;
@@ -47,7 +45,6 @@ module casweep_search (
       found         <= 1'b0;
       tick          <= 1'b0;
     end else begin
-      dec_read <= dec;
       complete <= 1'b0;
 
       // Walk the decisions in position order, restarting whenever the sweep stops
@@ -58,13 +55,13 @@ module casweep_search (
         issued <= {issued[1:0], 1'b1};
         if (issued[2]) begin
           if (count == 5'd0) begin
-            first_dec <= dec_read;
+            first_dec <= decision;
             crossed   <= 1'b0;
           end else if (rising) begin
             lowest  <= paired;
             crossed <= 1'b1;
           end
-          last_dec <= dec_read;
+          last_dec <= decision;
           count    <= count + 5'd1;
           complete <= count == 5'd31;
         end

@@ -27,10 +27,9 @@ module ctrl_test;
   bit [31:0] wave;
   int        sample_position;
   logic [3:0] last_phase;
-  logic       last_root;
-  logic [2:0] last_sele;
-  logic [2:0] last_selo;
-  logic       in_flight;
+  logic       loaded_root;
+  logic [2:0] loaded_sele;
+  logic [2:0] loaded_selo;
   int         strobe;
 
   casweep_ctrl dut (
@@ -59,43 +58,41 @@ module ctrl_test;
   endtask
 
   // Model the analog path between the logic's outputs and dec
-  // The selects issued at one rising edge sample in the next period, and that
-  // decision is read at the edge after, so a position reaches dec two edges late.
-  // A trim change acts on the next strobe.
+  // Each falling edge is a sample instant. The root and half selects that the logic shows
+  // there are loaded just after the sample, the root first and then the staged selects, so
+  // they act on the next sample. A trim change acts on the next strobe. The decision settles
+  // 700 ps after its sample and is captured at the next falling edge.
   always @(negedge ckl) begin
     logic [3:0] phase;
     logic       decision;
     if (!rst_n) begin
       sample_position = 0;
       last_phase      = 4'd0;
-      last_root       = 1'b0;
-      last_sele       = 3'd0;
-      last_selo       = 3'd0;
-      in_flight       = 1'b0;
+      loaded_root     = 1'b0;
+      loaded_sele     = 3'd0;
+      loaded_selo     = 3'd0;
       strobe          = 0;
       dec             <= 1'b0;
     end else begin
-      phase = root ? {selo, 1'b1} : {sele, 1'b0};
+      phase = loaded_root ? {loaded_selo, 1'b1} : {loaded_sele, 1'b0};
       if (4'(phase - last_phase) > 4'd1)
         fail($sformatf("the multiplexer moved from phase %0d to %0d", last_phase, phase));
-      if (sele != last_sele && !(root == 1'b0 && last_root == 1'b1))
-        fail("sele changed while the root could see the even half");
-      if (selo != last_selo && !(root == 1'b1 && last_root == 1'b0))
-        fail("selo changed while the root could see the odd half");
       sample_position = (sample_position + 4'(phase - last_phase)) % 32;
       last_phase = phase;
-      last_root  = root;
-      last_sele  = sele;
-      last_selo  = selo;
       strobe++;
-      if (cal) begin
-        decision  = (int'(trim) <= offset_code) ^ (flip_votes && strobe % 4 == 0);
-        in_flight = decision;
-        dec       <= decision;
-      end else begin
-        dec       <= in_flight;
-        in_flight = wave[sample_position];
-      end
+      if (cal)
+        decision = (int'(trim) <= offset_code) ^ (flip_votes && strobe % 3 == 0);
+      else
+        decision = wave[sample_position];
+      dec <= #700 decision;
+
+      if (sele != loaded_sele && !(loaded_root == 1'b0 && root == 1'b1))
+        fail("sele taken into the even half while the root was not leaving it");
+      if (selo != loaded_selo && !(loaded_root == 1'b1 && root == 1'b0))
+        fail("selo taken into the odd half while the root was not leaving it");
+      loaded_root = root;
+      loaded_sele = sele;
+      loaded_selo = selo;
     end
   end
 
@@ -111,7 +108,7 @@ module ctrl_test;
     int    strobes;
     int    expected;
     string noise;
-    noise       = noisy ? " with one strobe in four flipped" : "";
+    noise       = noisy ? " with one strobe in three flipped" : "";
     offset_code = offset;
     flip_votes  = noisy;
     sweep       = 1'b0;
@@ -129,7 +126,7 @@ module ctrl_test;
     expected = offset < 0 ? 0 : offset > 31 ? 31 : offset;
     $display("ctrl_test: offset %0d%s: done after %0d strobes, trim %0d, cal_sat %0b",
              offset, noise, strobes, trim, cal_sat);
-    if (!done || strobes > 24)
+    if (!done || strobes > 27)
       fail($sformatf("done after %0d strobes", strobes));
     if (trim != expected)
       fail($sformatf("trim %0d, expected %0d", trim, expected));
