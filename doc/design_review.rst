@@ -159,3 +159,77 @@ Second review
      - serious
      - The capacitor is a leaf of the IP (vthcap) and every bench includes it.
      - cal and hold benches
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit (schematic) was read as netlists together with the steps, cal and
+locate waveforms of a whole CI run at every corner, and the reworked timing plan was then
+read once more. Entries 17 to 22 below are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The root load was timed by S, not by y. From the selected half's rise, S came at
+       510 ps (typ) and 740 to 840 ps (slow_hot), while the halves were high for only
+       400 to 415 and 330 to 450 ps, so the load clock (y low and S high) fired on S. At
+       slow_hot the root then switched after the earlier half had risen again, and every
+       second step lost an edge (steps of 1058 to 1089 ps).
+     - serious
+     - rootsel loads on the falling y, qualified by a lightly loaded divider node Q that
+       settles at least 60 ps before y falls. The halves stay high for at least 45 % of
+       the period.
+     - root_window row and the steps rows at every corner and in mismatch; the steps
+       bench prints Q's margin and the halves' high time; crossed corners (make crossed)
+   * - 18
+     - At slow_cold the half select left the logic 0.8 ns after CKL and took about 0.9 ns
+       through a level-1 change of its half, so it landed 0.26 ns after the other half had
+       risen again. Loading the root on y instead of S alone would have switched it 0.4
+       to 0.5 ns before that landing.
+     - serious
+     - The logic issues each half's next select one strobe early, with the ROOT that takes
+       the root off that half, and mux16 takes it into the half on the rising y that ends
+       the load pulse. Every logic output has a budget of 1.0 ns.
+     - steps bench at every corner, which prints the select's settling margin; the logic's
+       sequence check, which fails a select taken into a half that the root is not
+       leaving; the flow's slack rows (not built yet)
+   * - 19
+     - At ss, -40 C and 1.08 V the latch regenerates at about 83 ps per e-fold, and DEC
+       came 530 to 730 ps after the strobe, 431 ps (slow_cold) and 486 ps (slow_hot) after
+       the rising CKL that read it. Calibration converged only because neighbouring
+       strobes repeat a decision.
+     - serious
+     - DEC is captured on the falling CKL. Each trim bit skips the read after its trial
+       code is set, so no vote is stale, and DONE rises 27 strobes after reset release.
+     - dec_setup row at every corner, measured against the capturing edge; cal_done; the
+       logic's sequence check with one vote in three flipped at codes 19 and 7
+   * - 20
+     - The interpolator's steps repeated with a period of four, 54.2, 61.1, 71.0 and
+       63.5 ps at typ and up to 75.8 ps at fast_cold, 1.7 ps inside the 15 ps limit before
+       any layout parasitics.
+     - serious
+     - Stage 1's mixed phases are centred against its pass-through phases by sizing.
+     - steps rows at every corner; pi_phases bench (make rings)
+   * - 21
+     - The CPU budgets were below the plan's own simulation rate, and CI may run on two
+       cores: with the model, the flow, the layout checks and four faults the run would
+       take about 19,000 CPU seconds, 160 minutes on two cores.
+     - serious
+     - A ceiling of 14,000 CPU seconds for a whole CI run, reached with a 20 ps step
+       limit, shorter settling, no VTH recovery wait, and comparison benches moved out of
+       CI into make targets whose results are recorded.
+     - CPU time of the whole CI run and of each bench, recorded in the README; .ci/run
+       prints the run's CPU time
+   * - 22
+     - During calibration about 30 uA flowed out of VTH into the VTH switch's bootstrap,
+       which sagged VTH about 30 mV behind 1 kohm and recovered about 50 ns after DONE.
+     - minor
+     - See the VTH pin in the README for the source resistance that calibration allows.
+     - cal bench, driven through that resistance with no recovery wait
