@@ -9,50 +9,54 @@
 * corners than drive strength.
 XMPIN0 drive0 ck180 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u ; strong, so the resistor sets the slew
 XMNIN0 drive0 ck180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRIN0 drive0 in0 vss rppd w=0.5u l=12u b=0 ; with the stage 1 gates, the slew that suits 45 degree mixing
+XRIN0 drive0 in0 vss rppd w=0.5u l=8u b=0 ; about 4.3 kohm, because a slower input barely swings stage 1 at slow_cold
 XMPIN4 drive4 ck270 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XMNIN4 drive4 ck270 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRIN4 drive4 in4 vss rppd w=0.5u l=12u b=0
+XRIN4 drive4 in4 vss rppd w=0.5u l=8u b=0
 XMPIN8 drive8 ck0 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XMNIN8 drive8 ck0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRIN8 drive8 in8 vss rppd w=0.5u l=12u b=0
+XRIN8 drive8 in8 vss rppd w=0.5u l=8u b=0
 XMPIN12 drive12 ck90 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
 XMNIN12 drive12 ck90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRIN12 drive12 in12 vss rppd w=0.5u l=12u b=0
+XRIN12 drive12 in12 vss rppd w=0.5u l=8u b=0
 
 * mix pairs into 45 degree phases
-XMPMID0A mid0 in8 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u ; P ratio and size tuned with the ring for even steps
+* The rising edge of a mixed phase is set by the leading half's PMOS against
+* the lagging half's NMOS, whose ratio drifts with process and supply, so the
+* two halves are sized apart. Equal halves left the mixed phases 10 to 19 ps
+* late at typ and fast_cold and 10 ps early at slow_cold.
+XMPMID0A mid0 in8 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u ; pass-through pair, P ratio and size tuned with the ring
 XMNMID0A mid0 in8 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID0B mid0 in8 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID0B mid0 in8 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMPMID2A mid2 in8 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
+XMPMID2A mid2 in8 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u ; leading input, wider PMOS keeps the rising mixed edge centred from ff to ss
 XMNMID2A mid2 in8 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID2B mid2 in12 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
-XMNMID2B mid2 in12 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
+XMNMID2B mid2 in12 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; lagging input, narrower NMOS for the same reason
 XMPMID4A mid4 in12 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID4A mid4 in12 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID4B mid4 in12 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID4B mid4 in12 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMPMID6A mid6 in12 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
+XMPMID6A mid6 in12 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
 XMNMID6A mid6 in12 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID6B mid6 in0 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
-XMNMID6B mid6 in0 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
+XMNMID6B mid6 in0 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
 XMPMID8A mid8 in0 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID8A mid8 in0 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID8B mid8 in0 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID8B mid8 in0 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMPMID10A mid10 in0 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
+XMPMID10A mid10 in0 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
 XMNMID10A mid10 in0 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID10B mid10 in4 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
-XMNMID10B mid10 in4 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
+XMNMID10B mid10 in4 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
 XMPMID12A mid12 in4 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID12A mid12 in4 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID12B mid12 in4 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID12B mid12 in4 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMPMID14A mid14 in4 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
+XMPMID14A mid14 in4 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
 XMNMID14A mid14 in4 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID14B mid14 in8 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
-XMNMID14B mid14 in8 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
+XMNMID14B mid14 in8 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
 
 * mix pairs into 22.5 degree phases
 XMPFINE0A fine0 mid8 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u ; also the load that slows the stage 1 edges
@@ -60,65 +64,65 @@ XMNFINE0A fine0 mid8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714
 XMPFINE0B fine0 mid8 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE0B fine0 mid8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE1A fine1 mid8 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE1A fine1 mid8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMPFINE1B fine1 mid10 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE1B fine1 mid10 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMNFINE1A fine1 mid8 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u ; narrower than pass-through, which centres the falling mixed edge at slow_cold
+XMPFINE1B fine1 mid10 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u ; on a stage 1 mixed phase, 8 % wider because its slower edge weighs less at fast_cold
+XMNFINE1B fine1 mid10 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
 XMPFINE2A fine2 mid10 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE2A fine2 mid10 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE2B fine2 mid10 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE2B fine2 mid10 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMPFINE3A fine3 mid10 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE3A fine3 mid10 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMPFINE3A fine3 mid10 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
+XMNFINE3A fine3 mid10 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
 XMPFINE3B fine3 mid12 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE3B fine3 mid12 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMNFINE3B fine3 mid12 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 XMPFINE4A fine4 mid12 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE4A fine4 mid12 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE4B fine4 mid12 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE4B fine4 mid12 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE5A fine5 mid12 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE5A fine5 mid12 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMPFINE5B fine5 mid14 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE5B fine5 mid14 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMNFINE5A fine5 mid12 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
+XMPFINE5B fine5 mid14 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
+XMNFINE5B fine5 mid14 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
 XMPFINE6A fine6 mid14 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE6A fine6 mid14 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE6B fine6 mid14 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE6B fine6 mid14 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMPFINE7A fine7 mid14 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE7A fine7 mid14 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMPFINE7A fine7 mid14 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
+XMNFINE7A fine7 mid14 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
 XMPFINE7B fine7 mid0 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE7B fine7 mid0 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMNFINE7B fine7 mid0 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 XMPFINE8A fine8 mid0 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE8A fine8 mid0 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE8B fine8 mid0 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE8B fine8 mid0 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE9A fine9 mid0 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE9A fine9 mid0 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMPFINE9B fine9 mid2 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE9B fine9 mid2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMNFINE9A fine9 mid0 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
+XMPFINE9B fine9 mid2 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
+XMNFINE9B fine9 mid2 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
 XMPFINE10A fine10 mid2 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE10A fine10 mid2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE10B fine10 mid2 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE10B fine10 mid2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMPFINE11A fine11 mid2 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE11A fine11 mid2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMPFINE11A fine11 mid2 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
+XMNFINE11A fine11 mid2 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
 XMPFINE11B fine11 mid4 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE11B fine11 mid4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMNFINE11B fine11 mid4 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 XMPFINE12A fine12 mid4 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE12A fine12 mid4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE12B fine12 mid4 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE12B fine12 mid4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE13A fine13 mid4 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE13A fine13 mid4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMPFINE13B fine13 mid6 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE13B fine13 mid6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMNFINE13A fine13 mid4 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
+XMPFINE13B fine13 mid6 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
+XMNFINE13B fine13 mid6 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
 XMPFINE14A fine14 mid6 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE14A fine14 mid6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE14B fine14 mid6 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE14B fine14 mid6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
-XMPFINE15A fine15 mid6 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE15A fine15 mid6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMPFINE15A fine15 mid6 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
+XMNFINE15A fine15 mid6 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
 XMPFINE15B fine15 mid8 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
-XMNFINE15B fine15 mid8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMNFINE15B fine15 mid8 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 
 * buffer the phases out
 XMPOUT0 ph0 fine8 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u ; drives one multiplexer gate and its wire
@@ -155,17 +159,17 @@ XMPOUT15 ph15 fine7 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p
 XMNOUT15 ph15 fine7 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
 
 * tie stage 1 neighbours in a ring
-XRMID0 mid0 mid2 vss rppd w=0.5u l=3.06u b=0 ; about 1.7 kohm, the most even steps over the corners
-XRMID2 mid2 mid4 vss rppd w=0.5u l=3.06u b=0
-XRMID4 mid4 mid6 vss rppd w=0.5u l=3.06u b=0
-XRMID6 mid6 mid8 vss rppd w=0.5u l=3.06u b=0
-XRMID8 mid8 mid10 vss rppd w=0.5u l=3.06u b=0
-XRMID10 mid10 mid12 vss rppd w=0.5u l=3.06u b=0
-XRMID12 mid12 mid14 vss rppd w=0.5u l=3.06u b=0
-XRMID14 mid14 mid0 vss rppd w=0.5u l=3.06u b=0
+XRMID0 mid0 mid2 vss rppd w=0.5u l=8u b=0 ; about 4.3 kohm, because a stronger ring pulls the mixed phases early at slow_cold
+XRMID2 mid2 mid4 vss rppd w=0.5u l=8u b=0
+XRMID4 mid4 mid6 vss rppd w=0.5u l=8u b=0
+XRMID6 mid6 mid8 vss rppd w=0.5u l=8u b=0
+XRMID8 mid8 mid10 vss rppd w=0.5u l=8u b=0
+XRMID10 mid10 mid12 vss rppd w=0.5u l=8u b=0
+XRMID12 mid12 mid14 vss rppd w=0.5u l=8u b=0
+XRMID14 mid14 mid0 vss rppd w=0.5u l=8u b=0
 
 * tie stage 2 neighbours in a ring
-XRFINE0 fine0 fine1 vss rppd w=0.5u l=1.28u b=0 ; about 0.8 kohm, chosen the same way
+XRFINE0 fine0 fine1 vss rppd w=0.5u l=1.28u b=0 ; about 0.8 kohm, the most even steps over the corners
 XRFINE1 fine1 fine2 vss rppd w=0.5u l=1.28u b=0
 XRFINE2 fine2 fine3 vss rppd w=0.5u l=1.28u b=0
 XRFINE3 fine3 fine4 vss rppd w=0.5u l=1.28u b=0
