@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all norings setup test pytest signoff locate clean
+.PHONY: all norings setup test pytest signoff locate clean rings
 
 all: rtl norings
 
@@ -37,3 +37,31 @@ locate: setup all
 
 clean:
 	rm -rf build spec
+
+# pi_core's steps with and without its rings at every corner
+RING_CORNERS := typ slow_hot slow_cold fast_cold
+rings: norings
+	@mkdir -p build/rings
+	@set -e; for bench in pi_phases pi_norings; do \
+	  for corner in $(RING_CORNERS); do \
+	    echo "rings: $$bench at $$corner"; \
+	    signoff sim signoff/casweep.toml $$bench --corner $$corner --out build/rings/$$bench.$$corner \
+	      > build/rings/$$bench.$$corner.log; \
+	  done; \
+	done
+	@set -e; { \
+	  printf '%-10s %-9s %6s %6s %6s  %s\n' bench corner least most error 'steps 0 to 15 (ps)'; \
+	  for bench in pi_phases pi_norings; do \
+	    for corner in $(RING_CORNERS); do \
+	      awk -v bench=$$bench -v corner=$$corner ' \
+	        /^step_min_ps = / { least = $$3 } \
+	        /^step_max_ps = / { most = $$3 } \
+	        /^step_error_ps = / { error = $$3 } \
+	        /^step[0-9]+_ps = / { steps = steps sprintf(" %.1f", $$3) } \
+	        END { printf "%-10s %-9s %6.1f %6.1f %6.1f %s\n", bench, corner, least, most, error, steps }' \
+	        build/rings/$$bench.$$corner/spec/$$bench/$$corner/run.log; \
+	    done; \
+	  done; \
+	} > build/rings/steps.txt
+	@echo "rings: wrote build/rings/steps.txt"
+	@cat build/rings/steps.txt
