@@ -1,6 +1,29 @@
 * casweep offset calibration
-.include benches/ctrl.inc
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/casweep_cal_cosim.vvp"] delay=100p
+
+* casweep_ctrl with only the outputs that calibration uses
+* This is benches/ctrl.inc without the buffers of the root and half selects, which have no
+* load here and would cost simulation time.
+.subckt ctrl_cal ckl rst_n sweep dec trim0 trim1 trim2 trim3 trim4 cal done cal_sat vdd vss
+xin_ckl ckl_load ckl vdd vss sg13g2_inv_4
+xin_rst_n rst_n_load rst_n vdd vss sg13g2_inv_1
+xin_sweep sweep_load sweep vdd vss sg13g2_inv_1
+xin_dec dec_load dec vdd vss sg13g2_inv_1
+.model ctrl_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+ain [ckl rst_n sweep dec] [ckl_d rst_n_d sweep_d dec_d] ctrl_in
+alogic [ckl_d rst_n_d sweep_d dec_d]
++ [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d root_d sele0_d sele1_d sele2_d selo0_d selo1_d selo2_d done_d cal_sat_d edge0_d edge1_d edge2_d edge3_d edge4_d found_d tick_d]
++ ctrl_logic
+.model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1p t_fall=1p)
+aout [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d] [trim0_u trim1_u trim2_u trim3_u trim4_u cal_u] ctrl_out
+xout_trim0 trim0 trim0_u vdd vss sg13g2_buf_2
+xout_trim1 trim1 trim1_u vdd vss sg13g2_buf_2
+xout_trim2 trim2 trim2_u vdd vss sg13g2_buf_2
+xout_trim3 trim3 trim3_u vdd vss sg13g2_buf_2
+xout_trim4 trim4 trim4_u vdd vss sg13g2_buf_2
+xout_cal cal cal_u vdd vss sg13g2_buf_2
+astatus [done_d cal_sat_d] [done cal_sat] ctrl_out
+.ends ctrl_cal
 
 * supplies, the front end apart from the bench drivers
 vdd vdd 0 pwl(0 0 2n {vdd})
@@ -12,35 +35,61 @@ vy ysrc 0 pulse(0 {vdd} 3n 30p 30p 470p 1n)
 xby y ysrc aux vss sg13g2_buf_4
 
 * reset held through the untrimmed ramp, sweep off
-vr rsrc 0 pwl(0 0 52n 0 52.05n {vdd})
+vr rsrc 0 pwl(0 0 19n 0 19.05n {vdd})
 xbr rst_n rsrc aux vss sg13g2_buf_2
 vsweep sweep 0 0
 
-* threshold through 1 kohm, switch node through 50 ohm
-* The switch node ramps 60 mV across the threshold at 3 mV a sample while the trim
-* is held at code 16. Calibration draws about 30 uA from VTH through the VTH switch's
-* bootstrap, so the pin sags by about 30 mV and recovers with its 12 ns time constant
-* once calibration is done. The second ramp, 12 mV at 0.5 mV a sample, starts only
-* after 50 ns of recovery.
+* threshold through its largest source resistance, switch node through 50 ohm
+* The switch node first ramps 72 mV across the threshold at 12 mV a sample with the trim
+* held at code 16. The trimmed ramp, -5.25 to +4.25 mV at 0.5 mV a sample, follows
+* calibration with no recovery wait. Calibration draws about 37 uA from the pin, so through
+* 200 ohm it stands 6 to 8 mV low at DONE and is back within 0.5 mV four samples later. Each
+* sample is taken against the pin as it stands, and a larger resistance leaves the pin low
+* while the ramp passes residuals near the -4 mV limit, which then cannot be measured.
+.param rvth=200
 vvth vthsrc 0 0.6
-rvth vthsrc vth 1k
-vsw swsrc 0 pwl(0 0.57 8n 0.57 48n 0.63 52n 0.594 150n 0.594 198n 0.606 200n 0.606)
+rvth vthsrc vth {rvth}
+vsw swsrc 0 pwl(0 0.564 4.4n 0.564 16.4n 0.636 18n 0.59475 74.4n 0.59475 112.4n 0.60425)
 rsw swsrc sw 50
 
 * front end, clocks and logic
-xsc y s ckc ckl vdd vss sampclk
+xsc y s q ckc ckl vdd vss sampclk
+xql qload q vdd vss sg13g2_inv_1
 xth sw vth cal s hold vdd vss th
 xsa hold vth ckc trim0 trim1 trim2 trim3 trim4 cal outp outn vdd vss sa_latch
 xsr outn outp dec vdd vss sr_latch
 xvc vth vdd vss vthcap
-xctrl ckl rst_n sweep dec trim0 trim1 trim2 trim3 trim4 cal root sele0 sele1 sele2 selo0 selo1 selo2
-+ done cal_sat edge0 edge1 edge2 edge3 edge4 found tick vdd vss ctrl
+xctrl ckl rst_n sweep dec trim0 trim1 trim2 trim3 trim4 cal done cal_sat vdd vss ctrl_cal
+
+* start the boosted nodes of th discharged
+* They reach the supply only through switches that are off at zero supply, and Newton can
+* settle them on a false point with the bottom plate below ground, which draws current from the pin.
+.ic v(xth.bottom_sw)=0 v(xth.top_sw)=0 v(xth.gate_sw)=0 v(xth.control_sw)=0 v(xth.pull_sw)=0
++ v(xth.bottom_vth)=0 v(xth.top_vth)=0 v(xth.gate_vth)=0 v(xth.control_vth)=0 v(xth.pull_vth)=0
+
+* start the trim chains discharged
+* The nodes between the series capacitors of the trim banks have no DC path, on silicon as
+* here, so the operating point holds them at 0 V as the unpowered chip leaves them.
+.ic v(xsa.trimp0_1)=0 v(xsa.trimp0_2)=0 v(xsa.trimp0_3)=0 v(xsa.trimp0_4)=0 v(xsa.trimp1_1)=0 v(xsa.trimp1_2)=0
++ v(xsa.trimp1_3)=0 v(xsa.trimp1_4)=0 v(xsa.trimp2_1)=0 v(xsa.trimp2_2)=0 v(xsa.trimp2_3)=0 v(xsa.trimp2_4)=0
++ v(xsa.trimp3_1)=0 v(xsa.trimp3_2)=0 v(xsa.trimp3_3)=0 v(xsa.trimp3_4)=0 v(xsa.trimp4_1)=0 v(xsa.trimp4_2)=0
++ v(xsa.trimp4_3)=0 v(xsa.trimp4_4)=0 v(xsa.refn0_1)=0 v(xsa.refn0_2)=0 v(xsa.refn0_3)=0 v(xsa.refn0_4)=0
++ v(xsa.refn1_1)=0 v(xsa.refn1_2)=0 v(xsa.refn1_3)=0 v(xsa.refn1_4)=0 v(xsa.refn2_1)=0 v(xsa.refn2_2)=0
++ v(xsa.refn2_3)=0 v(xsa.refn2_4)=0 v(xsa.refn3_1)=0 v(xsa.refn3_2)=0 v(xsa.refn3_3)=0 v(xsa.refn3_4)=0
++ v(xsa.refn4_1)=0 v(xsa.refn4_2)=0 v(xsa.refn4_3)=0 v(xsa.refn4_4)=0 v(xsa.halfp_1)=0 v(xsa.halfp_2)=0
++ v(xsa.halfp_3)=0 v(xsa.halfp_4)=0 v(xsa.halfp_5)=0 v(xsa.halfp_6)=0 v(xsa.halfp_7)=0 v(xsa.halfp_8)=0
++ v(xsa.halfp_9)=0 v(xsa.halfn_1)=0 v(xsa.halfn_2)=0 v(xsa.halfn_3)=0 v(xsa.halfn_4)=0 v(xsa.halfn_5)=0
++ v(xsa.halfn_6)=0 v(xsa.halfn_7)=0 v(xsa.halfn_8)=0 v(xsa.halfn_9)=0
 
 .control
 set num_threads=1
-option method=gear
+option method=gear klu
 save s ckl ckc sw vth dec done rst_n cal_sat trim0 trim1 trim2 trim3 trim4
-tran 5p 200n 0 10p
+* relax the truncation tolerance
+* ngspice lowers trtol to 1 in any deck with XSPICE devices, which nearly triples the time
+* points here. At 5 the offsets at typ moved by less than 0.02 mV.
+set xtrtol=5
+tran 20p 114.6n 0 20p
 wrdata cal.txt v(s) v(ckl) v(ckc) v(sw) v(vth) v(dec) v(done) v(rst_n) v(cal_sat) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .endc
 .end

@@ -41,6 +41,26 @@ xsa hold vth ckc t0 t1 t2 t3 t4 cal outp outn vdd vss sa_latch
 xsr outn outp dec vdd vss sr_latch
 xdl decb dec vdd vss sg13g2_buf_2
 
+* start the boosted nodes of th discharged
+* They reach the supply only through switches that are off at zero supply, and Newton can
+* settle them on a false point with the bottom plate below ground, which draws current from the pin.
+.ic v(xth.bottom_sw)=0 v(xth.top_sw)=0 v(xth.gate_sw)=0 v(xth.control_sw)=0 v(xth.pull_sw)=0
++ v(xth.bottom_vth)=0 v(xth.top_vth)=0 v(xth.gate_vth)=0 v(xth.control_vth)=0 v(xth.pull_vth)=0
+
+* start the trim chains discharged
+* The nodes between the series capacitors of the trim banks have no DC path, on silicon as
+* here, so the operating point holds them at 0 V as the unpowered chip leaves them.
+.ic v(xsa.trimp0_1)=0 v(xsa.trimp0_2)=0 v(xsa.trimp0_3)=0 v(xsa.trimp0_4)=0 v(xsa.trimp1_1)=0 v(xsa.trimp1_2)=0
++ v(xsa.trimp1_3)=0 v(xsa.trimp1_4)=0 v(xsa.trimp2_1)=0 v(xsa.trimp2_2)=0 v(xsa.trimp2_3)=0 v(xsa.trimp2_4)=0
++ v(xsa.trimp3_1)=0 v(xsa.trimp3_2)=0 v(xsa.trimp3_3)=0 v(xsa.trimp3_4)=0 v(xsa.trimp4_1)=0 v(xsa.trimp4_2)=0
++ v(xsa.trimp4_3)=0 v(xsa.trimp4_4)=0 v(xsa.refn0_1)=0 v(xsa.refn0_2)=0 v(xsa.refn0_3)=0 v(xsa.refn0_4)=0
++ v(xsa.refn1_1)=0 v(xsa.refn1_2)=0 v(xsa.refn1_3)=0 v(xsa.refn1_4)=0 v(xsa.refn2_1)=0 v(xsa.refn2_2)=0
++ v(xsa.refn2_3)=0 v(xsa.refn2_4)=0 v(xsa.refn3_1)=0 v(xsa.refn3_2)=0 v(xsa.refn3_3)=0 v(xsa.refn3_4)=0
++ v(xsa.refn4_1)=0 v(xsa.refn4_2)=0 v(xsa.refn4_3)=0 v(xsa.refn4_4)=0 v(xsa.halfp_1)=0 v(xsa.halfp_2)=0
++ v(xsa.halfp_3)=0 v(xsa.halfp_4)=0 v(xsa.halfp_5)=0 v(xsa.halfp_6)=0 v(xsa.halfp_7)=0 v(xsa.halfp_8)=0
++ v(xsa.halfp_9)=0 v(xsa.halfn_1)=0 v(xsa.halfn_2)=0 v(xsa.halfn_3)=0 v(xsa.halfn_4)=0 v(xsa.halfn_5)=0
++ v(xsa.halfn_6)=0 v(xsa.halfn_7)=0 v(xsa.halfn_8)=0 v(xsa.halfn_9)=0
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4 noopiter
@@ -49,7 +69,7 @@ save v(s) v(ckc) v(hold) v(vdd) v(sw) v(vth) v(cal) v(vss) v(xth.bottom_sw) v(xt
 * find the divider phase
 * The divider starts in either state, so the sw steps are placed from its first edge. Options
 * are set again after reset, and noopiter keeps the second operating point from a false solution.
-tran 10p 5n
+tran 20p 5n
 meas tran vsup find v(vdd) at=4.9n
 let vhalf = vsup/2
 let ts1 = -1
@@ -66,7 +86,7 @@ echo "first sample clock edge at $first s"
 let tstop = ts1 + 28.5e-9
 
 * run the level sequence
-tran 10p $&tstop
+tran 20p $&tstop
 let ts1 = $first
 meas tran vsup find v(vdd) at=4.9n
 let vhalf = vsup/2

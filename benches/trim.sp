@@ -45,13 +45,33 @@ xsa hold vth ckc t0 t1 t2 t3 t4 cal outp outn vdd vss sa_latch
 xsr outn outp dec vdd vss sr_latch
 xdl decb dec vdd vss sg13g2_buf_2
 
+* start the boosted nodes of th discharged
+* They reach the supply only through switches that are off at zero supply, and Newton can
+* settle them on a false point with the bottom plate below ground, which draws current from the pin.
+.ic v(xth.bottom_sw)=0 v(xth.top_sw)=0 v(xth.gate_sw)=0 v(xth.control_sw)=0 v(xth.pull_sw)=0
++ v(xth.bottom_vth)=0 v(xth.top_vth)=0 v(xth.gate_vth)=0 v(xth.control_vth)=0 v(xth.pull_vth)=0
+
+* start the trim chains discharged
+* The nodes between the series capacitors of the trim banks have no DC path, on silicon as
+* here, so the operating point holds them at 0 V as the unpowered chip leaves them.
+.ic v(xsa.trimp0_1)=0 v(xsa.trimp0_2)=0 v(xsa.trimp0_3)=0 v(xsa.trimp0_4)=0 v(xsa.trimp1_1)=0 v(xsa.trimp1_2)=0
++ v(xsa.trimp1_3)=0 v(xsa.trimp1_4)=0 v(xsa.trimp2_1)=0 v(xsa.trimp2_2)=0 v(xsa.trimp2_3)=0 v(xsa.trimp2_4)=0
++ v(xsa.trimp3_1)=0 v(xsa.trimp3_2)=0 v(xsa.trimp3_3)=0 v(xsa.trimp3_4)=0 v(xsa.trimp4_1)=0 v(xsa.trimp4_2)=0
++ v(xsa.trimp4_3)=0 v(xsa.trimp4_4)=0 v(xsa.refn0_1)=0 v(xsa.refn0_2)=0 v(xsa.refn0_3)=0 v(xsa.refn0_4)=0
++ v(xsa.refn1_1)=0 v(xsa.refn1_2)=0 v(xsa.refn1_3)=0 v(xsa.refn1_4)=0 v(xsa.refn2_1)=0 v(xsa.refn2_2)=0
++ v(xsa.refn2_3)=0 v(xsa.refn2_4)=0 v(xsa.refn3_1)=0 v(xsa.refn3_2)=0 v(xsa.refn3_3)=0 v(xsa.refn3_4)=0
++ v(xsa.refn4_1)=0 v(xsa.refn4_2)=0 v(xsa.refn4_3)=0 v(xsa.refn4_4)=0 v(xsa.halfp_1)=0 v(xsa.halfp_2)=0
++ v(xsa.halfp_3)=0 v(xsa.halfp_4)=0 v(xsa.halfp_5)=0 v(xsa.halfp_6)=0 v(xsa.halfp_7)=0 v(xsa.halfp_8)=0
++ v(xsa.halfp_9)=0 v(xsa.halfn_1)=0 v(xsa.halfn_2)=0 v(xsa.halfn_3)=0 v(xsa.halfn_4)=0 v(xsa.halfn_5)=0
++ v(xsa.halfn_6)=0 v(xsa.halfn_7)=0 v(xsa.halfn_8)=0 v(xsa.halfn_9)=0
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4 noopiter
 save v(s) v(ckc) v(ckl) v(dec) v(vdd)
 
 * find the divider phase
-tran 10p 5n
+tran 20p 5n
 meas tran vsup find v(vdd) at=4.9n
 let vhalf = vsup/2
 let ts1 = -1
@@ -73,24 +93,29 @@ set slowest_margin = 0
 * search the sw trip point at codes 16, 0 and 31
 * Each level is a fresh run from the supply ramp. The decision is read at the logic clock edge
 * after the fourth sample, and DEC's arrival is timed from the strobe.
+* The end codes lie 29 to 96 mV from code 16 for steps of 1.8 to 6 mV, so six halvings of an
+* 80 mV window find them to 0.6 mV, which sets the step to 0.04 mV.
 foreach code 16 0 31
   if $code = 16
     set low = 0.536
     set high = 0.664
+    set halvings = 7
   end
   if $code = 0
-    let bound = $trip16 - 0.110
+    let bound = $trip16 - 0.100
     set low = $&bound
-    let bound = $trip16 - 0.010
+    let bound = $trip16 - 0.020
     set high = $&bound
+    set halvings = 6
   end
   if $code = 31
-    let bound = $trip16 + 0.010
+    let bound = $trip16 + 0.020
     set low = $&bound
-    let bound = $trip16 + 0.110
+    let bound = $trip16 + 0.100
     set high = $&bound
+    set halvings = 6
   end
-  repeat 7
+  repeat $halvings
     let middle = ($low + $high)/2
     set level = $&middle
     alterparam tbase = $first
@@ -98,7 +123,7 @@ foreach code 16 0 31
     alterparam level = $level
     reset
     option method=gear reltol=1e-4 noopiter
-    tran 10p $stop
+    tran 20p $stop
     meas tran vsup find v(vdd) at=2.5n
     let vhalf = vsup/2
     let tstrobe = -1

@@ -12,9 +12,9 @@ SETTLE_S = 12.5e-9
 STEPS = 16
 READ_AFTER_TICK_S = 0.5e-9
 DEC_READ_EARLY_S = 10e-12
-UNTRIMMED_START_S = 8e-9
-VTH_RECOVERY_S = 50e-9
+UNTRIMMED_START_S = 3e-9
 OUTPUTS_DEFINED_S = 5e-9
+VTH_TOLERANCE_V = 0.5e-3
 LOCATE_COLUMNS = ["done", "tick"] + [f"edge{bit}" for bit in range(5)] + ["found"]
 
 
@@ -109,35 +109,111 @@ def power_figures(folder):
 
 
 def trip_point(samples):
-    """Switch-node level halfway between the last 0 and the first 1 of a rising ramp."""
-    levels = np.array([level for level, _ in samples])
-    decisions = np.array([decision for _, decision in samples])
+    """Input level halfway between the highest that decides 0 and the lowest that decides 1.
+
+    The samples need not come in order of level, because the threshold pin may still be
+    recovering while the switch node ramps.
+    """
+    levels = np.array([level for level, _ in samples], dtype=float)
+    decisions = np.array([bool(decision) for _, decision in samples])
     if decisions.size < 4:
         raise measure.MeasureError(f"only {decisions.size} samples on the ramp")
+    order = np.argsort(levels, kind="stable")
+    levels, decisions = levels[order], decisions[order]
     if decisions[0] or not decisions[-1]:
         raise measure.MeasureError("the ramp does not cross the trip point "
                                    f"(decisions {decisions[0]} to {decisions[-1]})")
-    first = int(np.argmax(decisions))
-    return (levels[first - 1] + levels[first]) / 2
+    highest_zero = levels[~decisions].max()
+    lowest_one = levels[decisions].min()
+    if highest_zero > lowest_one:
+        raise measure.MeasureError(f"decisions overlap from {lowest_one * 1e3:.3g} "
+                                   f"to {highest_zero * 1e3:.3g} mV")
+    return (highest_zero + lowest_one) / 2
 
 
-def decision_setup_ps(changes, strobes, reads):
-    """Least time from a decision change to the first logic clock after the strobe that made it.
+def capture_edges(strobes, captures):
+    """First capturing clock edge after each strobe, NaN where the run ends first."""
+    strobes = np.asarray(strobes, dtype=float)
+    captures = np.asarray(captures, dtype=float)
+    index = np.searchsorted(captures, strobes, side="right")
+    edges = np.full(strobes.size, np.nan)
+    inside = index < captures.size
+    edges[inside] = captures[index[inside]]
+    return edges
 
-    A decision that settles after that clock gives a negative figure, because the logic
-    has already read the previous one.
+
+def decision_timing_ps(changes, strobes, captures):
+    """Delay, setup and hold of every decision change against the logic's capturing edges.
+
+    Each change belongs to the last strobe before it. Its setup runs to the first capturing
+    edge after that strobe, which is negative when the logic has already read the old
+    decision. Its hold runs from the edge that captured the previous strobe's decision,
+    which is positive when the old decision stayed until it was read.
     """
-    setups = []
+    changes = np.asarray(changes, dtype=float)
+    strobes = np.asarray(strobes, dtype=float)
+    edges = capture_edges(strobes, captures)
+    delays, setups, holds = [], [], []
     for change in changes:
-        earlier = strobes[strobes < change]
-        if earlier.size == 0:
+        owner = np.searchsorted(strobes, change) - 1
+        if owner < 0:
             continue
-        later = reads[reads > earlier[-1]]
-        if later.size:
-            setups.append((later[0] - change) * 1e12)
-    if not setups:
-        raise measure.MeasureError("the decision never changed after a strobe")
-    return min(setups)
+        delays.append((change - strobes[owner]) * 1e12)
+        if np.isfinite(edges[owner]):
+            setups.append((edges[owner] - change) * 1e12)
+        if owner > 0 and np.isfinite(edges[owner - 1]):
+            holds.append((change - edges[owner - 1]) * 1e12)
+    if not setups or not holds:
+        raise measure.MeasureError("no decision change lies between two strobes and their "
+                                   "capturing edges")
+    return max(delays), min(setups), min(holds)
+
+
+def decision_setup_ps(changes, strobes, captures):
+    """Least time from a decision change to the first capturing edge after its strobe."""
+    return decision_timing_ps(changes, strobes, captures)[1]
+
+
+def ramp_samples(moments, tracks, strobes, captures, time, waves, level, start, stop):
+    """Switch node and threshold pin at each sample, with the decision the logic captures for it.
+
+    Only samples whose track phase begins after start and whose decision is captured before
+    stop are kept, so a sample taken while the path or the code was changing is left out.
+    """
+    edges = capture_edges(strobes, captures)
+    samples = []
+    for moment in moments:
+        track = tracks[tracks < moment]
+        strobe = np.searchsorted(strobes, moment)
+        if track.size == 0 or track[-1] <= start or strobe >= strobes.size:
+            continue
+        edge = edges[strobe]
+        if not np.isfinite(edge) or edge > stop:
+            continue
+        decision = np.interp(edge - DEC_READ_EARLY_S, time, waves["dec"]) > level
+        samples.append((np.interp(moment, time, waves["sw"]), np.interp(moment, time, waves["vth"]),
+                        bool(decision)))
+    return samples
+
+
+def recovery_ns(moments, levels, target, start, tolerance=VTH_TOLERANCE_V):
+    """Time from start to the sampling instant from which every level stays near target.
+
+    Only the sampling instants count, because the comparator's kickback moves the pin
+    between them.
+    """
+    moments = np.asarray(moments, dtype=float)
+    levels = np.asarray(levels, dtype=float)
+    after = moments > start
+    if not after.any():
+        raise measure.MeasureError("no sample after the threshold pin was released")
+    outside = np.abs(levels[after] - target) > tolerance
+    if outside[-1]:
+        error = abs(levels[after][-1] - target) * 1e3
+        raise measure.MeasureError(f"the threshold pin is still {error:.3g} mV away from its "
+                                   "source at the last sample")
+    settled = np.nonzero(outside)[0][-1] + 1 if outside.any() else 0
+    return (moments[after][settled] - start) * 1e9
 
 
 def cal_figures(folder):
@@ -157,26 +233,28 @@ def cal_figures(folder):
     strobes = measure.crossings(time, waves["ckc"], level)
     figures = {"done_strobes": int(np.sum((strobes > release) & (strobes <= done)))}
 
-    # pair each sample with the decision that the logic reads at the next ckl rise
-    samples = measure.crossings(time, waves["s"], level)
-    reads = measure.crossings(time, waves["ckl"], level)
-    pairs = []
-    for moment in samples:
-        later = reads[reads > moment]
-        if later.size:
-            decision = np.interp(later[0] - DEC_READ_EARLY_S, time, waves["dec"]) > level
-            pairs.append((moment, np.interp(moment, time, waves["sw"]), bool(decision)))
+    # read each sample's decision at the falling logic clock after its strobe
+    moments = measure.crossings(time, waves["s"], level)
+    tracks = measure.crossings(time, waves["s"], level, rising=False)
+    captures = measure.crossings(time, waves["ckl"], level, rising=False)
+    untrimmed = ramp_samples(moments, tracks, strobes, captures, time, waves, level,
+                             UNTRIMMED_START_S, release)
+    trimmed = ramp_samples(moments, tracks, strobes, captures, time, waves, level, done, time[-1])
+    for name, ramp in (("offset_untrimmed_mv", untrimmed), ("residual_mv", trimmed)):
+        figures[name] = trip_point([(sw - vth, dec) for sw, vth, dec in ramp]) * 1e3
 
-    untrimmed = [(sw, dec) for moment, sw, dec in pairs if UNTRIMMED_START_S < moment < release]
-    trimmed = [(sw, dec) for moment, sw, dec in pairs if moment > done + VTH_RECOVERY_S]
-    for name, ramp, (start, stop) in (("offset_untrimmed_mv", untrimmed, (UNTRIMMED_START_S, release)),
-                                      ("residual_mv", trimmed, (done + VTH_RECOVERY_S, time[-1]))):
-        window = (time > start) & (time < stop)
-        figures[name] = (trip_point(ramp) - waves["vth"][window].mean()) * 1e3
+    # time the pin's recovery from the charge that calibration drew
+    source = np.mean([vth for _, vth, _ in untrimmed])
+    figures["vth_sag_mv"] = (source - np.interp(done, time, waves["vth"])) * 1e3
+    pin = np.interp(moments, time, waves["vth"])
+    figures["vth_recovery_ns"] = recovery_ns(moments, pin, source, done)
 
-    # setup of every decision change ahead of the logic clock that reads its strobe
+    # time every decision change against the edges that capture it
     changes = measure.transitions(time, waves["dec"], level)
-    figures["dec_setup_ps"] = decision_setup_ps(changes[changes > UNTRIMMED_START_S], strobes, reads)
+    delay, setup, hold = decision_timing_ps(changes[changes > UNTRIMMED_START_S], strobes, captures)
+    figures["dec_delay_ps"] = delay
+    figures["dec_setup_ps"] = setup
+    figures["dec_hold_ps"] = hold
     figures["trim_code"] = measure.bits_to_code(
         [waves[f"trim{bit}"][-1] for bit in range(5)], level)
     figures["cal_sat"] = int(waves["cal_sat"][-1] > level)

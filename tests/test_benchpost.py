@@ -89,12 +89,13 @@ def test_power_averages_between_two_ticks(tmp_path, current, expected_mw):
     ([0.590, 0.592, 0.594, 0.596], [0, 0, 1, 1], 0.593),
     ([0.590, 0.592, 0.594, 0.596], [0, 1, 1, 1], 0.591),
     ([0.600, 0.601, 0.602, 0.603, 0.604], [0, 0, 0, 0, 1], 0.6035),
+    ([0.5e-3, -1.0e-3, -0.5e-3, 1.0e-3, 0.0], [1, 0, 0, 1, 0], 0.25e-3),
 ])
 def test_trip_point_lies_between_the_last_0_and_the_first_1(levels, decisions, expected):
     assert benchpost.trip_point(list(zip(levels, decisions))) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("decisions", [[1, 1, 1, 1], [0, 0, 0, 0], [1, 0, 0, 1]])
+@pytest.mark.parametrize("decisions", [[1, 1, 1, 1], [0, 0, 0, 0], [1, 0, 0, 1], [0, 1, 0, 1]])
 def test_trip_point_needs_a_crossing_ramp(decisions):
     samples = list(zip([0.59, 0.595, 0.6, 0.605], decisions))
     with pytest.raises(measure.MeasureError):
@@ -110,17 +111,116 @@ def test_unknown_bench_is_refused():
     assert benchpost.main(["benchpost", "nothing"]) == 2
 
 
-@pytest.mark.parametrize("changes, expected", [
-    ([1.5e-9, 3.9e-9], 100.0),
-    ([3.9e-9, 1.5e-9], 100.0),
-    ([1.5e-9, 2.2e-9], -200.0),
+STROBES = np.array([1.2e-9, 3.2e-9, 5.2e-9])
+CAPTURES = np.array([3.0e-9, 5.0e-9, 7.0e-9])
+
+
+@pytest.mark.parametrize("changes, delay, setup, hold", [
+    ([1.9e-9, 3.9e-9, 5.6e-9], 700.0, 1100.0, 600.0),
+    ([1.6e-9, 4.1e-9, 5.9e-9], 900.0, 900.0, 900.0),
+    ([1.5e-9, 3.4e-9, 6.1e-9], 900.0, 900.0, 400.0),
 ])
-def test_decision_setup_takes_the_clock_after_its_strobe(changes, expected):
-    strobes = np.array([1.2e-9, 3.2e-9])
-    reads = np.array([2.0e-9, 4.0e-9, 6.0e-9])
-    assert benchpost.decision_setup_ps(np.sort(changes), strobes, reads) == pytest.approx(expected)
+def test_decision_timing_against_the_capturing_edges(changes, delay, setup, hold):
+    timing = benchpost.decision_timing_ps(np.array(changes), STROBES, CAPTURES)
+    assert timing == pytest.approx((delay, setup, hold))
 
 
-def test_decision_setup_needs_a_change():
+def test_decision_settling_after_its_capturing_edge_gives_a_negative_setup():
+    changes = np.array([3.1e-9, 3.5e-9])
+    assert benchpost.decision_setup_ps(changes, STROBES, CAPTURES) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("changes", [[], [0.5e-9], [1.5e-9]])
+def test_decision_timing_needs_a_change_between_strobes(changes):
     with pytest.raises(measure.MeasureError):
-        benchpost.decision_setup_ps(np.array([]), np.array([1e-9]), np.array([2e-9]))
+        benchpost.decision_timing_ps(np.array(changes), STROBES, CAPTURES)
+
+
+def cal_case(path, untrimmed_mv, residual_mv, dec_delay_s=1.3e-9, done_s=60e-9):
+    """Calibration waveforms with known trip points and a pin that sags during calibration.
+
+    The sample clock rises every 2 ns from 4 ns, the strobe follows it by 200 ps and the
+    logic clock is its complement, so each decision is captured 1.98 ns after its sample.
+    """
+    time = np.arange(0.0, 100e-9, 5e-12)
+    rises = np.arange(4e-9, 100e-9, 2e-9)
+    s = logic_level(time, np.sort(np.concatenate([rises, rises + 1e-9])))
+    ckl = logic_level(time, np.sort(np.concatenate([rises - 20e-12, rises + 1e-9])), start=HIGH)
+    ckc = logic_level(time, np.sort(np.concatenate([rises + 200e-12, rises + 1.2e-9])))
+    release = 31e-9
+    sag = np.where(time < release, 0.0,
+                   np.where(time < done_s, 10e-3, 10e-3 * np.exp(-(time - done_s) / 3e-9)))
+    vth = 0.6 - sag
+    sw = np.interp(time, [0, 8e-9, 30e-9, 31e-9, 61e-9, 100e-9],
+                   [0.58, 0.58, 0.62, 0.595, 0.595, 0.6045])
+    decisions = []
+    for moment in rises:
+        difference = np.interp(moment, time, sw) - np.interp(moment, time, vth)
+        if moment < release:
+            trip = untrimmed_mv * 1e-3
+        elif moment < done_s:
+            trip = difference + (1e-3 if len(decisions) % 2 else -1e-3)
+        else:
+            trip = residual_mv * 1e-3
+        decisions.append(difference > trip)
+    edges = []
+    state = False
+    for moment, decision in zip(rises, decisions):
+        if decision != state:
+            edges.append(moment + 0.2e-9 + dec_delay_s)
+            state = decision
+    dec = logic_level(time, edges)
+    rst_n = logic_level(time, [release])
+    done = logic_level(time, [done_s])
+    flat = np.zeros(time.size)
+    trims = [flat, flat + HIGH, flat, flat, flat + HIGH]
+    write_wrdata(path / "cal.txt", time, [s, ckl, ckc, sw, vth, dec, done, rst_n, flat] + trims)
+
+
+@pytest.mark.parametrize("untrimmed_mv, residual_mv", [(-7.0, 1.75), (7.0, -1.75), (-13.0, 0.25)])
+def test_cal_reads_both_trip_points_against_the_pin(tmp_path, untrimmed_mv, residual_mv):
+    cal_case(tmp_path, untrimmed_mv, residual_mv)
+    figures = benchpost.cal_figures(tmp_path)
+    assert figures["offset_untrimmed_mv"] == pytest.approx(untrimmed_mv, abs=2.0)
+    assert figures["residual_mv"] == pytest.approx(residual_mv, abs=0.3)
+    assert figures["trim_code"] == 18
+    assert figures["done_strobes"] == 14
+    assert figures["vth_sag_mv"] == pytest.approx(10.0, abs=0.05)
+    assert figures["vth_recovery_ns"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_cal_times_the_decision_against_the_falling_logic_clock(tmp_path):
+    cal_case(tmp_path, -7.0, 1.75)
+    figures = benchpost.cal_figures(tmp_path)
+    assert figures["dec_delay_ps"] == pytest.approx(1300.0, abs=15)
+    assert figures["dec_setup_ps"] == pytest.approx(1980.0 - 200.0 - 1300.0, abs=15)
+    assert figures["dec_hold_ps"] == pytest.approx(200.0 + 1300.0 + 20.0, abs=15)
+
+
+def test_cal_without_done_fails(tmp_path):
+    cal_case(tmp_path, -7.0, 1.75, done_s=120e-9)
+    with pytest.raises(measure.MeasureError, match="never set done"):
+        benchpost.cal_figures(tmp_path)
+
+
+def test_cal_with_a_missing_column_fails(tmp_path):
+    time = np.linspace(0, 10e-9, 101)
+    write_wrdata(tmp_path / "cal.txt", time, [time] * 13)
+    with pytest.raises(measure.MeasureError, match="columns"):
+        benchpost.cal_figures(tmp_path)
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ([0.590, 0.5993, 0.5998, 0.6001, 0.6], 3.0),
+    ([0.5998, 0.590, 0.5999, 0.5993, 0.6], 5.0),
+    ([0.6, 0.6, 0.6, 0.6, 0.6], 1.0),
+])
+def test_recovery_counts_from_the_last_sample_outside_the_tolerance(levels, expected):
+    moments = np.array([2e-9, 3e-9, 4e-9, 5e-9, 6e-9])
+    assert benchpost.recovery_ns(moments, levels, 0.6, 1e-9) == pytest.approx(expected)
+
+
+def test_recovery_fails_on_a_pin_that_never_returns():
+    moments = np.array([2e-9, 3e-9, 4e-9])
+    with pytest.raises(measure.MeasureError, match="still"):
+        benchpost.recovery_ns(moments, [0.59, 0.595, 0.598], 0.6, 1e-9)
