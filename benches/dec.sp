@@ -40,9 +40,8 @@ xdl decb dec vdd vss sg13g2_buf_2
 + v(xsa.refn1_1)=0 v(xsa.refn1_2)=0 v(xsa.refn1_3)=0 v(xsa.refn1_4)=0 v(xsa.refn2_1)=0 v(xsa.refn2_2)=0
 + v(xsa.refn2_3)=0 v(xsa.refn2_4)=0 v(xsa.refn3_1)=0 v(xsa.refn3_2)=0 v(xsa.refn3_3)=0 v(xsa.refn3_4)=0
 + v(xsa.refn4_1)=0 v(xsa.refn4_2)=0 v(xsa.refn4_3)=0 v(xsa.refn4_4)=0 v(xsa.halfp_1)=0 v(xsa.halfp_2)=0
-+ v(xsa.halfp_3)=0 v(xsa.halfp_4)=0 v(xsa.halfp_5)=0 v(xsa.halfp_6)=0 v(xsa.halfp_7)=0 v(xsa.halfp_8)=0
-+ v(xsa.halfp_9)=0 v(xsa.halfn_1)=0 v(xsa.halfn_2)=0 v(xsa.halfn_3)=0 v(xsa.halfn_4)=0 v(xsa.halfn_5)=0
-+ v(xsa.halfn_6)=0 v(xsa.halfn_7)=0 v(xsa.halfn_8)=0 v(xsa.halfn_9)=0
++ v(xsa.halfp_3)=0 v(xsa.halfp_4)=0 v(xsa.halfp_5)=0 v(xsa.halfp_6)=0 v(xsa.halfp_7)=0 v(xsa.halfn_1)=0
++ v(xsa.halfn_2)=0 v(xsa.halfn_3)=0 v(xsa.halfn_4)=0 v(xsa.halfn_5)=0 v(xsa.halfn_6)=0 v(xsa.halfn_7)=0
 
 .control
 set num_threads=1

@@ -8,14 +8,14 @@
 .param code=16 level=0.6 before=0.2 tbase=3.8n
 
 * ramp the supply and clock the divider
-vdd vdd 0 pwl(0 0 2n {vdd})
+vdd vdd 0 pwl(0 0 1n {vdd})
 vss vss 0 0
-vclk yin 0 pulse(0 {vdd} 2.5n 40p 40p 460p 1n)
+vclk yin 0 pulse(0 {vdd} 1.5n 40p 40p 460p 1n)
 xyb y yin vdd vss sg13g2_buf_4
 xclk y s ckc ckl vdd vss sampclk
 
 * hold sw at the test level, with one low sample that clears the decision first
-vsw swsrc 0 pwl(0 0 2n {level} {tbase+2.5n} {level} {tbase+2.52n} {before} {tbase+4.5n} {before} {tbase+4.52n} {level})
+vsw swsrc 0 pwl(0 0 1n {level} {tbase+0.5n} {level} {tbase+0.52n} {before} {tbase+2.5n} {before} {tbase+2.52n} {level})
 rsw swsrc sw 50
 
 * drive the threshold pin
@@ -28,11 +28,11 @@ xvthc vth vdd vss vthcap
 * set the code through the logic's buffers, calibration off
 vcal calsrc 0 0
 xbcal cal calsrc vdd vss sg13g2_buf_2
-vt0 t0src 0 pwl(0 0 2n {vdd*(code-2*floor(code/2))})
-vt1 t1src 0 pwl(0 0 2n {vdd*(floor(code/2)-2*floor(code/4))})
-vt2 t2src 0 pwl(0 0 2n {vdd*(floor(code/4)-2*floor(code/8))})
-vt3 t3src 0 pwl(0 0 2n {vdd*(floor(code/8)-2*floor(code/16))})
-vt4 t4src 0 pwl(0 0 2n {vdd*floor(code/16)})
+vt0 t0src 0 pwl(0 0 1n {vdd*(code-2*floor(code/2))})
+vt1 t1src 0 pwl(0 0 1n {vdd*(floor(code/2)-2*floor(code/4))})
+vt2 t2src 0 pwl(0 0 1n {vdd*(floor(code/4)-2*floor(code/8))})
+vt3 t3src 0 pwl(0 0 1n {vdd*(floor(code/8)-2*floor(code/16))})
+vt4 t4src 0 pwl(0 0 1n {vdd*floor(code/16)})
 xbt0 t0 t0src vdd vss sg13g2_buf_2
 xbt1 t1 t1src vdd vss sg13g2_buf_2
 xbt2 t2 t2src vdd vss sg13g2_buf_2
@@ -61,29 +61,30 @@ xdl decb dec vdd vss sg13g2_buf_2
 + v(xsa.refn1_1)=0 v(xsa.refn1_2)=0 v(xsa.refn1_3)=0 v(xsa.refn1_4)=0 v(xsa.refn2_1)=0 v(xsa.refn2_2)=0
 + v(xsa.refn2_3)=0 v(xsa.refn2_4)=0 v(xsa.refn3_1)=0 v(xsa.refn3_2)=0 v(xsa.refn3_3)=0 v(xsa.refn3_4)=0
 + v(xsa.refn4_1)=0 v(xsa.refn4_2)=0 v(xsa.refn4_3)=0 v(xsa.refn4_4)=0 v(xsa.halfp_1)=0 v(xsa.halfp_2)=0
-+ v(xsa.halfp_3)=0 v(xsa.halfp_4)=0 v(xsa.halfp_5)=0 v(xsa.halfp_6)=0 v(xsa.halfp_7)=0 v(xsa.halfp_8)=0
-+ v(xsa.halfp_9)=0 v(xsa.halfn_1)=0 v(xsa.halfn_2)=0 v(xsa.halfn_3)=0 v(xsa.halfn_4)=0 v(xsa.halfn_5)=0
-+ v(xsa.halfn_6)=0 v(xsa.halfn_7)=0 v(xsa.halfn_8)=0 v(xsa.halfn_9)=0
++ v(xsa.halfp_3)=0 v(xsa.halfp_4)=0 v(xsa.halfp_5)=0 v(xsa.halfp_6)=0 v(xsa.halfp_7)=0 v(xsa.halfn_1)=0
++ v(xsa.halfn_2)=0 v(xsa.halfn_3)=0 v(xsa.halfn_4)=0 v(xsa.halfn_5)=0 v(xsa.halfn_6)=0 v(xsa.halfn_7)=0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4 noopiter
+* The default reltol halves the run time and moved the step by 0.04 mV at typ.
+option method=gear noopiter
 save v(s) v(ckc) v(ckl) v(dec) v(vdd)
 
 * find the divider phase
-tran 20p 5n
-meas tran vsup find v(vdd) at=4.9n
+tran 20p 4n
+meas tran vsup find v(vdd) at=3.9n
 let vhalf = vsup/2
 let ts1 = -1
-meas tran ts1 when v(s)=$&vhalf rise=1 from=3n
+meas tran ts1 when v(s)=$&vhalf rise=1 from=2n
 if ts1 < 0
   echo "error: no rising edge on s"
   quit 1
 end
 set first = $&ts1
-let tstop = ts1 + 7.3e-9
+set supply = $&vsup
+let tstop = ts1 + 5.3e-9
 set stop = $&tstop
-let tlook = ts1 + 5.6e-9
+let tlook = ts1 + 3.6e-9
 set look = $&tlook
 echo "first sample clock edge at $first s"
 set slowest = 0
@@ -91,8 +92,9 @@ set slowest_level = 0
 set slowest_margin = 0
 
 * search the sw trip point at codes 16, 0 and 31
-* Each level is a fresh run from the supply ramp. The decision is read at the logic clock edge
-* after the fourth sample, and DEC's arrival is timed from the strobe.
+* Each level is a fresh run from the supply ramp, with the sources altered in place so that no
+* reset reloads the kit's models. The decision is read at the logic clock edge after the third
+* sample, and DEC's arrival is timed from the strobe.
 * The end codes lie 29 to 96 mV from code 16 for steps of 1.8 to 6 mV, so six halvings of an
 * 80 mV window find them to 0.6 mV, which sets the step to 0.04 mV.
 foreach code 16 0 31
@@ -115,16 +117,29 @@ foreach code 16 0 31
     set high = $&bound
     set halvings = 6
   end
-  repeat $halvings
+  let drive = $supply*($code - 2*floor($code/2))
+  alter @vt0[pwl] = [ 0 0 1e-9 $&drive ]
+  let drive = $supply*(floor($code/2) - 2*floor($code/4))
+  alter @vt1[pwl] = [ 0 0 1e-9 $&drive ]
+  let drive = $supply*(floor($code/4) - 2*floor($code/8))
+  alter @vt2[pwl] = [ 0 0 1e-9 $&drive ]
+  let drive = $supply*(floor($code/8) - 2*floor($code/16))
+  alter @vt3[pwl] = [ 0 0 1e-9 $&drive ]
+  let drive = $supply*floor($code/16)
+  alter @vt4[pwl] = [ 0 0 1e-9 $&drive ]
+  set halving = 0
+  while $halving < $halvings
+    let next = $halving + 1
+    set halving = $&next
     let middle = ($low + $high)/2
     set level = $&middle
-    alterparam tbase = $first
-    alterparam code = $code
-    alterparam level = $level
-    reset
-    option method=gear reltol=1e-4 noopiter
+    let low_start = $first + 0.5e-9
+    let low_set = $first + 0.52e-9
+    let high_start = $first + 2.5e-9
+    let high_set = $first + 2.52e-9
+    alter @vsw[pwl] = [ 0 0 1e-9 $level $&low_start $level $&low_set 0.2 $&high_start 0.2 $&high_set $level ]
     tran 20p $stop
-    meas tran vsup find v(vdd) at=2.5n
+    meas tran vsup find v(vdd) at=1.5n
     let vhalf = vsup/2
     let tstrobe = -1
     meas tran tstrobe when v(ckc)=$&vhalf rise=1 from=$look

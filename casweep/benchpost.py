@@ -15,6 +15,8 @@ DEC_READ_EARLY_S = 10e-12
 UNTRIMMED_START_S = 3e-9
 OUTPUTS_DEFINED_S = 5e-9
 VTH_TOLERANCE_V = 0.5e-3
+OVERLAP_TOLERANCE_V = 0.125e-3
+SAMPLE_PERIOD_S = 2e-9
 LOCATE_COLUMNS = ["done", "tick"] + [f"edge{bit}" for bit in range(5)] + ["found"]
 
 
@@ -112,7 +114,8 @@ def trip_point(samples):
     """Input level halfway between the highest that decides 0 and the lowest that decides 1.
 
     The samples need not come in order of level, because the threshold pin may still be
-    recovering while the switch node ramps.
+    recovering while the switch node ramps. Decisions that overlap by less than a quarter of
+    the trimmed ramp's step are taken as a trip point in the middle of the overlap.
     """
     levels = np.array([level for level, _ in samples], dtype=float)
     decisions = np.array([bool(decision) for _, decision in samples])
@@ -125,7 +128,7 @@ def trip_point(samples):
                                    f"(decisions {decisions[0]} to {decisions[-1]})")
     highest_zero = levels[~decisions].max()
     lowest_one = levels[decisions].min()
-    if highest_zero > lowest_one:
+    if highest_zero - lowest_one > OVERLAP_TOLERANCE_V:
         raise measure.MeasureError(f"decisions overlap from {lowest_one * 1e3:.3g} "
                                    f"to {highest_zero * 1e3:.3g} mV")
     return (highest_zero + lowest_one) / 2
@@ -175,10 +178,12 @@ def decision_setup_ps(changes, strobes, captures):
 
 
 def ramp_samples(moments, tracks, strobes, captures, time, waves, level, start, stop):
-    """Switch node and threshold pin at each sample, with the decision the logic captures for it.
+    """Switch node at each sample and threshold pin at its strobe, with the captured decision.
 
-    Only samples whose track phase begins after start and whose decision is captured before
-    stop are kept, so a sample taken while the path or the code was changing is left out.
+    The pin is read at the strobe, where the comparator meets it, because it may still be
+    recovering from calibration. Only samples whose track phase begins after start and whose
+    decision is captured before stop are kept, so a sample taken while the path or the code
+    was changing is left out.
     """
     edges = capture_edges(strobes, captures)
     samples = []
@@ -191,8 +196,8 @@ def ramp_samples(moments, tracks, strobes, captures, time, waves, level, start, 
         if not np.isfinite(edge) or edge > stop:
             continue
         decision = np.interp(edge - DEC_READ_EARLY_S, time, waves["dec"]) > level
-        samples.append((np.interp(moment, time, waves["sw"]), np.interp(moment, time, waves["vth"]),
-                        bool(decision)))
+        samples.append((np.interp(moment, time, waves["sw"]),
+                        np.interp(strobes[strobe], time, waves["vth"]), bool(decision)))
     return samples
 
 
@@ -239,7 +244,10 @@ def cal_figures(folder):
     captures = measure.crossings(time, waves["ckl"], level, rising=False)
     untrimmed = ramp_samples(moments, tracks, strobes, captures, time, waves, level,
                              UNTRIMMED_START_S, release)
-    trimmed = ramp_samples(moments, tracks, strobes, captures, time, waves, level, done, time[-1])
+    # The switch-node path idles through calibration, so its first sample after DONE settles
+    # its bootstrap and is left out, as the first samples after power-up are.
+    trimmed = ramp_samples(moments, tracks, strobes, captures, time, waves, level,
+                           done + SAMPLE_PERIOD_S, time[-1])
     for name, ramp in (("offset_untrimmed_mv", untrimmed), ("residual_mv", trimmed)):
         figures[name] = trip_point([(sw - vth, dec) for sw, vth, dec in ramp]) * 1e3
 

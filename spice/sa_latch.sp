@@ -105,27 +105,24 @@ XMrefn4 refn4_switch vdd vss vss sg13_lv_nmos w=4.8u l=0.13u ng=1 as=1.632p ad=1
 
 * add half a step while cal is high
 * The half unit on intn lowers the trip point by half a step, so a search that keeps each bit
-* on a 1 ends on the nearest code. Its twin on intp is always off.
-XChalfp_1 intp halfp_1 cap_cmim w=1.14u l=1.0891u
-XChalfp_2 halfp_1 halfp_2 cap_cmim w=1.14u l=1.0891u
-XChalfp_3 halfp_2 halfp_3 cap_cmim w=1.14u l=1.0891u
-XChalfp_4 halfp_3 halfp_4 cap_cmim w=1.14u l=1.0891u
-XChalfp_5 halfp_4 halfp_5 cap_cmim w=1.14u l=1.0891u
-XChalfp_6 halfp_5 halfp_6 cap_cmim w=1.14u l=1.0891u
-XChalfp_7 halfp_6 halfp_7 cap_cmim w=1.14u l=1.0891u
-XChalfp_8 halfp_7 halfp_8 cap_cmim w=1.14u l=1.0891u
-XChalfp_9 halfp_8 halfp_9 cap_cmim w=1.14u l=1.0891u
-XChalfp_10 halfp_9 halfp_switch cap_cmim w=1.14u l=1.0891u
+* on a 1 ends on the nearest code. Its twin on intp is always off. The switch node's own
+* capacitance weighs more against a short chain, so ten units made only 0.31 of a step.
+XChalfp_1 intp halfp_1 cap_cmim w=1.14u l=1.1475u $ eight in series weigh half a step against the switch node
+XChalfp_2 halfp_1 halfp_2 cap_cmim w=1.14u l=1.1475u
+XChalfp_3 halfp_2 halfp_3 cap_cmim w=1.14u l=1.1475u
+XChalfp_4 halfp_3 halfp_4 cap_cmim w=1.14u l=1.1475u
+XChalfp_5 halfp_4 halfp_5 cap_cmim w=1.14u l=1.1475u
+XChalfp_6 halfp_5 halfp_6 cap_cmim w=1.14u l=1.1475u
+XChalfp_7 halfp_6 halfp_7 cap_cmim w=1.14u l=1.1475u
+XChalfp_8 halfp_7 halfp_switch cap_cmim w=1.14u l=1.1475u
 XMhalfp halfp_switch vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XChalfn_1 intn halfn_1 cap_cmim w=1.14u l=1.0891u
-XChalfn_2 halfn_1 halfn_2 cap_cmim w=1.14u l=1.0891u
-XChalfn_3 halfn_2 halfn_3 cap_cmim w=1.14u l=1.0891u
-XChalfn_4 halfn_3 halfn_4 cap_cmim w=1.14u l=1.0891u
-XChalfn_5 halfn_4 halfn_5 cap_cmim w=1.14u l=1.0891u
-XChalfn_6 halfn_5 halfn_6 cap_cmim w=1.14u l=1.0891u
-XChalfn_7 halfn_6 halfn_7 cap_cmim w=1.14u l=1.0891u
-XChalfn_8 halfn_7 halfn_8 cap_cmim w=1.14u l=1.0891u
-XChalfn_9 halfn_8 halfn_9 cap_cmim w=1.14u l=1.0891u
-XChalfn_10 halfn_9 halfn_switch cap_cmim w=1.14u l=1.0891u
+XChalfn_1 intn halfn_1 cap_cmim w=1.14u l=1.1475u $ eight in series weigh half a step against the switch node
+XChalfn_2 halfn_1 halfn_2 cap_cmim w=1.14u l=1.1475u
+XChalfn_3 halfn_2 halfn_3 cap_cmim w=1.14u l=1.1475u
+XChalfn_4 halfn_3 halfn_4 cap_cmim w=1.14u l=1.1475u
+XChalfn_5 halfn_4 halfn_5 cap_cmim w=1.14u l=1.1475u
+XChalfn_6 halfn_5 halfn_6 cap_cmim w=1.14u l=1.1475u
+XChalfn_7 halfn_6 halfn_7 cap_cmim w=1.14u l=1.1475u
+XChalfn_8 halfn_7 halfn_switch cap_cmim w=1.14u l=1.1475u
 XMhalfn halfn_switch cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends sa_latch

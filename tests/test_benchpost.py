@@ -95,6 +95,11 @@ def test_trip_point_lies_between_the_last_0_and_the_first_1(levels, decisions, e
     assert benchpost.trip_point(list(zip(levels, decisions))) == pytest.approx(expected)
 
 
+def test_trip_point_takes_the_middle_of_a_small_overlap():
+    samples = [(-1.0e-3, 0), (0.05e-3, 0), (-0.05e-3, 1), (1.0e-3, 1)]
+    assert benchpost.trip_point(samples) == pytest.approx(0.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("decisions", [[1, 1, 1, 1], [0, 0, 0, 0], [1, 0, 0, 1], [0, 1, 0, 1]])
 def test_trip_point_needs_a_crossing_ramp(decisions):
     samples = list(zip([0.59, 0.595, 0.6, 0.605], decisions))
