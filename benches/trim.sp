@@ -66,7 +66,8 @@ xdl decb dec vdd vss sg13g2_buf_2
 
 .control
 set num_threads=1
-* The default reltol halves the run time and moved the step by 0.04 mV at typ.
+* The default reltol takes a third of the run time and moved the step by 0.04 mV at typ
+* and slow_cold.
 option method=gear noopiter
 save v(s) v(ckc) v(ckl) v(dec) v(vdd)
 
@@ -82,7 +83,7 @@ if ts1 < 0
 end
 set first = $&ts1
 set supply = $&vsup
-let tstop = ts1 + 5.3e-9
+let tstop = ts1 + 6.3e-9
 set stop = $&tstop
 let tlook = ts1 + 3.6e-9
 set look = $&tlook
@@ -93,8 +94,8 @@ set slowest_margin = 0
 
 * search the sw trip point at codes 16, 0 and 31
 * Each level is a fresh run from the supply ramp, with the sources altered in place so that no
-* reset reloads the kit's models. The decision is read at the logic clock edge after the third
-* sample, and DEC's arrival is timed from the strobe.
+* reset reloads the kit's models. The decision is read at the falling logic clock after the
+* third sample, where the logic captures it, and DEC's arrival is timed from the strobe.
 * The end codes lie 29 to 96 mV from code 16 for steps of 1.8 to 6 mV, so six halvings of an
 * 80 mV window find them to 0.6 mV, which sets the step to 0.04 mV.
 foreach code 16 0 31
@@ -144,7 +145,7 @@ foreach code 16 0 31
     let tstrobe = -1
     meas tran tstrobe when v(ckc)=$&vhalf rise=1 from=$look
     let tread = -1
-    meas tran tread when v(ckl)=$&vhalf rise=1 from=$look
+    meas tran tread when v(ckl)=$&vhalf fall=1 from=$&tstrobe
     if tstrobe < 0
       echo "error: no strobe"
       quit 1
