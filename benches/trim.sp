@@ -8,14 +8,14 @@
 .param code=16 level=0.6 before=0.2 tbase=3.8n
 
 * ramp the supply and clock the divider
-vdd vdd 0 pwl(0 0 2n {vdd})
+vdd vdd 0 pwl(0 0 1n {vdd})
 vss vss 0 0
-vclk yin 0 pulse(0 {vdd} 2.5n 40p 40p 460p 1n)
+vclk yin 0 pulse(0 {vdd} 1.5n 40p 40p 460p 1n)
 xyb y yin vdd vss sg13g2_buf_4
 xclk y s ckc ckl vdd vss sampclk
 
 * hold sw at the test level, with one low sample that clears the decision first
-vsw swsrc 0 pwl(0 0 2n {level} {tbase+2.5n} {level} {tbase+2.52n} {before} {tbase+4.5n} {before} {tbase+4.52n} {level})
+vsw swsrc 0 pwl(0 0 1n {level} {tbase+0.5n} {level} {tbase+0.52n} {before} {tbase+2.5n} {before} {tbase+2.52n} {level})
 rsw swsrc sw 50
 
 * drive the threshold pin
@@ -28,11 +28,11 @@ xvthc vth vdd vss vthcap
 * set the code through the logic's buffers, calibration off
 vcal calsrc 0 0
 xbcal cal calsrc vdd vss sg13g2_buf_2
-vt0 t0src 0 pwl(0 0 2n {vdd*(code-2*floor(code/2))})
-vt1 t1src 0 pwl(0 0 2n {vdd*(floor(code/2)-2*floor(code/4))})
-vt2 t2src 0 pwl(0 0 2n {vdd*(floor(code/4)-2*floor(code/8))})
-vt3 t3src 0 pwl(0 0 2n {vdd*(floor(code/8)-2*floor(code/16))})
-vt4 t4src 0 pwl(0 0 2n {vdd*floor(code/16)})
+vt0 t0src 0 pwl(0 0 1n {vdd*(code-2*floor(code/2))})
+vt1 t1src 0 pwl(0 0 1n {vdd*(floor(code/2)-2*floor(code/4))})
+vt2 t2src 0 pwl(0 0 1n {vdd*(floor(code/4)-2*floor(code/8))})
+vt3 t3src 0 pwl(0 0 1n {vdd*(floor(code/8)-2*floor(code/16))})
+vt4 t4src 0 pwl(0 0 1n {vdd*floor(code/16)})
 xbt0 t0 t0src vdd vss sg13g2_buf_2
 xbt1 t1 t1src vdd vss sg13g2_buf_2
 xbt2 t2 t2src vdd vss sg13g2_buf_2
@@ -45,25 +45,47 @@ xsa hold vth ckc t0 t1 t2 t3 t4 cal outp outn vdd vss sa_latch
 xsr outn outp dec vdd vss sr_latch
 xdl decb dec vdd vss sg13g2_buf_2
 
+* start the boosted nodes of th discharged
+* They reach the supply only through switches that are off at zero supply, and Newton can
+* settle them on a false point with the bottom plate below ground, which draws current from the pin.
+.ic v(xth.bottom_sw)=0 v(xth.top_sw)=0 v(xth.gate_sw)=0 v(xth.control_sw)=0 v(xth.pull_sw)=0
++ v(xth.bottom_vth)=0 v(xth.top_vth)=0 v(xth.gate_vth)=0 v(xth.control_vth)=0 v(xth.pull_vth)=0
+
+* start the trim chains discharged
+* The nodes between the series capacitors of the trim banks have no DC path, on silicon as
+* here, so the operating point holds them at 0 V as the unpowered chip leaves them.
+.ic v(xsa.trimp0_1)=0 v(xsa.trimp0_2)=0 v(xsa.trimp0_3)=0 v(xsa.trimp0_4)=0 v(xsa.trimp1_1)=0 v(xsa.trimp1_2)=0
++ v(xsa.trimp1_3)=0 v(xsa.trimp1_4)=0 v(xsa.trimp2_1)=0 v(xsa.trimp2_2)=0 v(xsa.trimp2_3)=0 v(xsa.trimp2_4)=0
++ v(xsa.trimp3_1)=0 v(xsa.trimp3_2)=0 v(xsa.trimp3_3)=0 v(xsa.trimp3_4)=0 v(xsa.trimp4_1)=0 v(xsa.trimp4_2)=0
++ v(xsa.trimp4_3)=0 v(xsa.trimp4_4)=0 v(xsa.refn0_1)=0 v(xsa.refn0_2)=0 v(xsa.refn0_3)=0 v(xsa.refn0_4)=0
++ v(xsa.refn1_1)=0 v(xsa.refn1_2)=0 v(xsa.refn1_3)=0 v(xsa.refn1_4)=0 v(xsa.refn2_1)=0 v(xsa.refn2_2)=0
++ v(xsa.refn2_3)=0 v(xsa.refn2_4)=0 v(xsa.refn3_1)=0 v(xsa.refn3_2)=0 v(xsa.refn3_3)=0 v(xsa.refn3_4)=0
++ v(xsa.refn4_1)=0 v(xsa.refn4_2)=0 v(xsa.refn4_3)=0 v(xsa.refn4_4)=0 v(xsa.halfp_1)=0 v(xsa.halfp_2)=0
++ v(xsa.halfp_3)=0 v(xsa.halfp_4)=0 v(xsa.halfp_5)=0 v(xsa.halfp_6)=0 v(xsa.halfp_7)=0 v(xsa.halfn_1)=0
++ v(xsa.halfn_2)=0 v(xsa.halfn_3)=0 v(xsa.halfn_4)=0 v(xsa.halfn_5)=0 v(xsa.halfn_6)=0 v(xsa.halfn_7)=0
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4 noopiter
+* The default reltol takes a third of the run time and moved the step by 0.04 mV at typ
+* and slow_cold.
+option method=gear noopiter
 save v(s) v(ckc) v(ckl) v(dec) v(vdd)
 
 * find the divider phase
-tran 10p 5n
-meas tran vsup find v(vdd) at=4.9n
+tran 20p 4n
+meas tran vsup find v(vdd) at=3.9n
 let vhalf = vsup/2
 let ts1 = -1
-meas tran ts1 when v(s)=$&vhalf rise=1 from=3n
+meas tran ts1 when v(s)=$&vhalf rise=1 from=2n
 if ts1 < 0
   echo "error: no rising edge on s"
   quit 1
 end
 set first = $&ts1
-let tstop = ts1 + 7.3e-9
+set supply = $&vsup
+let tstop = ts1 + 6.3e-9
 set stop = $&tstop
-let tlook = ts1 + 5.6e-9
+let tlook = ts1 + 3.6e-9
 set look = $&tlook
 echo "first sample clock edge at $first s"
 set slowest = 0
@@ -71,40 +93,59 @@ set slowest_level = 0
 set slowest_margin = 0
 
 * search the sw trip point at codes 16, 0 and 31
-* Each level is a fresh run from the supply ramp. The decision is read at the logic clock edge
-* after the fourth sample, and DEC's arrival is timed from the strobe.
+* Each level is a fresh run from the supply ramp, with the sources altered in place so that no
+* reset reloads the kit's models. The decision is read at the falling logic clock after the
+* third sample, where the logic captures it, and DEC's arrival is timed from the strobe.
+* The end codes lie 29 to 96 mV from code 16 for steps of 1.8 to 6 mV, so six halvings of an
+* 80 mV window find them to 0.6 mV, which sets the step to 0.04 mV.
 foreach code 16 0 31
   if $code = 16
     set low = 0.536
     set high = 0.664
+    set halvings = 7
   end
   if $code = 0
-    let bound = $trip16 - 0.110
+    let bound = $trip16 - 0.100
     set low = $&bound
-    let bound = $trip16 - 0.010
+    let bound = $trip16 - 0.020
     set high = $&bound
+    set halvings = 6
   end
   if $code = 31
-    let bound = $trip16 + 0.010
+    let bound = $trip16 + 0.020
     set low = $&bound
-    let bound = $trip16 + 0.110
+    let bound = $trip16 + 0.100
     set high = $&bound
+    set halvings = 6
   end
-  repeat 7
+  let drive = $supply*($code - 2*floor($code/2))
+  alter @vt0[pwl] = [ 0 0 1e-9 $&drive ]
+  let drive = $supply*(floor($code/2) - 2*floor($code/4))
+  alter @vt1[pwl] = [ 0 0 1e-9 $&drive ]
+  let drive = $supply*(floor($code/4) - 2*floor($code/8))
+  alter @vt2[pwl] = [ 0 0 1e-9 $&drive ]
+  let drive = $supply*(floor($code/8) - 2*floor($code/16))
+  alter @vt3[pwl] = [ 0 0 1e-9 $&drive ]
+  let drive = $supply*floor($code/16)
+  alter @vt4[pwl] = [ 0 0 1e-9 $&drive ]
+  set halving = 0
+  while $halving < $halvings
+    let next = $halving + 1
+    set halving = $&next
     let middle = ($low + $high)/2
     set level = $&middle
-    alterparam tbase = $first
-    alterparam code = $code
-    alterparam level = $level
-    reset
-    option method=gear reltol=1e-4 noopiter
-    tran 10p $stop
-    meas tran vsup find v(vdd) at=2.5n
+    let low_start = $first + 0.5e-9
+    let low_set = $first + 0.52e-9
+    let high_start = $first + 2.5e-9
+    let high_set = $first + 2.52e-9
+    alter @vsw[pwl] = [ 0 0 1e-9 $level $&low_start $level $&low_set 0.2 $&high_start 0.2 $&high_set $level ]
+    tran 20p $stop
+    meas tran vsup find v(vdd) at=1.5n
     let vhalf = vsup/2
     let tstrobe = -1
     meas tran tstrobe when v(ckc)=$&vhalf rise=1 from=$look
     let tread = -1
-    meas tran tread when v(ckl)=$&vhalf rise=1 from=$look
+    meas tran tread when v(ckl)=$&vhalf fall=1 from=$&tstrobe
     if tstrobe < 0
       echo "error: no strobe"
       quit 1
