@@ -3,15 +3,19 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all norings setup test pytest signoff locate clean rings
+.PHONY: all norings setup test pytest signoff locate clean rings layout
 
-all: rtl norings
+all: rtl norings layout
 
 # pi_core without its rings, for the comparison bench
 norings:
 	bash benches/make_norings.sh
 
 include rtl/rules.mk
+
+# pi_core drawn with the kit's PCells, and its picture
+layout:
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pi_core.py
 
 # Python packages the measurement code and the plots import
 setup:
