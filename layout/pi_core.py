@@ -1,14 +1,18 @@
 # pi_core layout
 
+import collections
 import os
-import re
 import sys
 
 import klayout.db as db
+import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "spice", "pi_core.sp")
 GDS = os.path.join(ROOT, "build", "layout", "pi_core.gds")
+PNG = os.path.join(ROOT, "doc", "pi_core_layout.png")
+LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
+                                "tech", "sg13g2.lyp")
 
 # layers
 ACTIV = (1, 0)
@@ -32,7 +36,8 @@ Y_OUT = -1.3
 DROP = 1.2
 RAIL = 1.0
 RAIL_CLEAR = 0.6
-TRACK_PITCH = 0.5
+TRACK_PITCH = 2.0
+EXPORT_PITCH = 1.2
 CHANNEL_CLEAR = 0.8
 CHANNEL_END = 1.2
 
@@ -70,6 +75,7 @@ class Drawing:
         self.variants = {}
         self.layers = {}
         self.resistor_bodies = []
+        self.metal = collections.defaultdict(float)
 
     def layer(self, spec):
         if spec not in self.layers:
@@ -107,7 +113,8 @@ class Drawing:
         self.square(METAL2, x, y, PAD)
         self.square(METAL3, x, y, PAD)
 
-    def m2_vertical(self, x, y1, y2):
+    def m2_vertical(self, x, y1, y2, net=None):
+        self.metal[net] += abs(y2 - y1)
         if abs(y2 - y1) < 1e-9:
             return 0.0
         low, high = min(y1, y2), max(y1, y2)
@@ -121,7 +128,8 @@ class Drawing:
         self.box(METAL2, low - M2_WIDTH / 2, y - M2_WIDTH / 2, high + M2_WIDTH / 2, y + M2_WIDTH / 2)
         return high - low
 
-    def m3_horizontal(self, y, x1, x2):
+    def m3_horizontal(self, y, x1, x2, net=None):
+        self.metal[net] += abs(x2 - x1)
         if abs(x2 - x1) < 1e-9:
             return 0.0
         low, high = min(x1, x2), max(x1, x2)
@@ -144,7 +152,7 @@ class Drawing:
 class Row:
     """One row of device columns: PMOS above, NMOS below, rails and taps."""
 
-    def __init__(self, drawing, y, p_max, n_max, x_left, x_right):
+    def __init__(self, drawing, y, p_max, n_max, x_left, x_right, tracks_below=False):
         self.d = drawing
         self.y = y
         self.p_max = p_max
@@ -158,10 +166,21 @@ class Row:
         self.y_gate = y + Y_GATE
         self.y_out = y + Y_OUT
 
-    def rails(self, x_end, tap_xs):
+        # Rows whose inputs come from below swap the pad and join levels, so that
+        # gate stubs and the output drop never cross.
+        self.tracks_below = tracks_below
+        self.y_in = self.y_out if tracks_below else self.y_gate
+        self.y_join = self.y_gate if tracks_below else self.y_out
+
+    def track_y(self, index):
+        if self.tracks_below:
+            return self.y - GAP - 0.3 - TRACK_PITCH * index
+        return self.y + 0.5 + TRACK_PITCH * index
+
+    def rails(self, x_start, x_end, tap_xs):
         d = self.d
-        d.box(METAL1, self.x_left, self.vdd_bottom, x_end, self.vdd_top)
-        d.box(METAL1, self.x_left, self.vss_bottom, x_end, self.vss_top)
+        d.box(METAL1, x_start, self.vdd_bottom, x_end, self.vdd_top)
+        d.box(METAL1, x_start, self.vss_bottom, x_end, self.vss_top)
         d.box(NWELL, self.x_left, self.y - 0.5, self.x_right, self.vdd_top + 0.5)
         for x in tap_xs:
             d.pcell("ntap1", {"w": "1u", "l": "1u"}, x, self.vdd_bottom)
@@ -216,30 +235,30 @@ def draw_cell_row(drawing, row, origins, cells, tracks, with_output):
     nodes = []
     for origin, cell in zip(origins, cells):
         xa, xb, xc = origin, origin + PITCH, origin + 2 * PITCH
-        row.column(xa, cell["pa"], cell["na"], row.y_gate)
-        row.column(xb, cell["pb"], cell["nb"], row.y_gate)
+        row.column(xa, cell["pa"], cell["na"], row.y_in)
+        row.column(xb, cell["pb"], cell["nb"], row.y_in)
 
-        # gate stubs up to the input tracks
+        # gate stubs to the input tracks
         for x, net in ((xa, cell["in_a"]), (xb, cell["in_b"])):
-            drawing.via1(x + 0.18, row.y_gate)
+            drawing.via1(x + 0.18, row.y_in)
             y_track = tracks[net]
-            drawing.m2_vertical(x + 0.18, row.y_gate, y_track)
+            drawing.m2_vertical(x + 0.18, row.y_in, y_track, net)
             drawing.via2(x + 0.18, y_track)
 
         # join the two halves
         drop_x = xb + DROP
-        drawing.via1(xa + 0.66, row.y_out)
-        drawing.via1(xb + 0.66, row.y_out)
+        drawing.via1(xa + 0.66, row.y_join)
+        drawing.via1(xb + 0.66, row.y_join)
         join_end = drop_x
         if with_output:
-            row.column(xc, cell["pc"], cell["nc"], row.y_out)
-            drawing.via1(xc + 0.18, row.y_out)
+            row.column(xc, cell["pc"], cell["nc"], row.y_join)
+            drawing.via1(xc + 0.18, row.y_join)
             join_end = xc + 0.18
-            drawing.via1(xc + 0.66, row.y_gate)
-            drawing.square(METAL2, xc + 0.66, row.y_gate, PIN_PAD)
-            drawing.square(METAL2_PIN, xc + 0.66, row.y_gate, PIN_PAD)
-            drawing.label(METAL2_PIN, xc + 0.66, row.y_gate, cell["port"])
-        drawing.m2_horizontal(row.y_out, xa + 0.66, join_end)
+            drawing.via1(xc + 0.66, row.y_in)
+            drawing.square(METAL2, xc + 0.66, row.y_in, PIN_PAD)
+            drawing.square(METAL2_PIN, xc + 0.66, row.y_in, PIN_PAD)
+            drawing.label(METAL2_PIN, xc + 0.66, row.y_in, cell["port"])
+        drawing.m2_horizontal(row.y_join, xa + 0.66, join_end)
         nodes.append(drop_x)
     return nodes
 
@@ -253,20 +272,20 @@ def draw_ring(drawing, top_row, bottom_row, top_nodes, bottom_nodes, pitch, resi
     top_links, right_end, bottom_links, left_end = resistors
     length = float(sample["params"]["l"].rstrip("u")) + 0.56
     y_b = bottom_row.vdd_top + CHANNEL_CLEAR
-    drop = y_b - bottom_row.y_out
+    drop = y_b - bottom_row.y_join
     y_rb = y_b + CHANNEL_END
     y_rt = y_rb + length
     y_t = y_rt + CHANNEL_END
-    assert abs((top_row.y_out - y_t) - drop) < 1e-6
+    assert abs((top_row.y_join - y_t) - drop) < 1e-6
     links = []
     owners = {}
 
     # drops from the cell outputs to the node levels
     for x in top_nodes:
-        drawing.m2_vertical(x, y_t, top_row.y_out)
+        drawing.m2_vertical(x, y_t, top_row.y_join)
         drawing.via2(x, y_t)
     for x in bottom_nodes:
-        drawing.m2_vertical(x, bottom_row.y_out, y_b)
+        drawing.m2_vertical(x, bottom_row.y_join, y_b)
         drawing.via2(x, y_b)
 
     # links within the top row
@@ -328,14 +347,20 @@ def draw_ring(drawing, top_row, bottom_row, top_nodes, bottom_nodes, pitch, resi
           % (len(links), links[0], spread, drop))
     assert spread < 1e-6
     return {"y_b": y_b, "y_rb": y_rb, "y_rt": y_rt, "y_t": y_t, "drop": drop, "owners": owners,
-            "left_x": top_nodes[0] - reach}
+            "left_x": top_nodes[0] - reach, "right_x": top_nodes[-1] + reach}
+
+
+def track_order(cells, nets, every=False):
+    """Order a row's input tracks so that the nets with most gates in the row lie nearest."""
+    count = collections.Counter(cell[half] for cell in cells for half in ("in_a", "in_b"))
+    return sorted((net for net in nets if every or net in count), key=lambda net: (-count[net], nets.index(net)))
 
 
 def channel_top_row_y(bottom_row, sample):
     """The top row's baseline that gives both rows' drops the same length."""
     length = float(sample["params"]["l"].rstrip("u")) + 0.56
     y_b = bottom_row.vdd_top + CHANNEL_CLEAR
-    drop = y_b - bottom_row.y_out
+    drop = y_b - bottom_row.y_join
     y_t = y_b + 2 * CHANNEL_END + length
     return y_t + drop - Y_OUT
 
@@ -392,19 +417,18 @@ def main():
     row1_right = x_cells + 5 * cell1 + 0.5
     row2_left = x_cells - cell2 - 0.5
     row2_right = x_cells + 9 * cell2 + 0.5
-    mid_trunk_x = [row2_left - 1.0 - 0.6 * i for i in range(8)]
-    buffer_pitch = 4.0
+    mid_trunk_x = [row2_left - 1.5 - TRACK_PITCH * i for i in range(8)]
+    buffer_pitch = 5.0
     res_x = [x_cells + 17.0 + buffer_pitch * n for n in range(4)]
-    in_trunk_x = [res_x[n] + 7.5 - 2.25 * n for n in range(4)]
     strap_vdd = row2_right + 2.0
     strap_vss = strap_vdd + 1.6
     x_end = strap_vss + 1.0
-    x_start = mid_trunk_x[-1] - 0.6
+    x_start = mid_trunk_x[-1] - 1.0
 
     # buffer row
     y = 0.0
     buf_row = Row(d, y, pb, nb, res_x[0] - 2.4 - 0.5, res_x[-1] + 1.0)
-    buf_row.rails(x_end, [x - 2.4 + 0.9 for x in res_x])
+    buf_row.rails(buf_row.x_left, x_end, [x - 2.4 + 0.9 for x in res_x])
     y_res_bottom = buf_row.vdd_top + 0.5 + 1.5
     y_bus = []
     res_tops = []
@@ -425,16 +449,16 @@ def main():
         y_bus.append(res_tops[n] + 1.0 + 0.6 * n)
 
     # stage 1 rows
-    s1_bottom_y = y_bus[-1] + 1.0 + RAIL + RAIL_CLEAR + n1 + GAP
-    s1b = Row(d, s1_bottom_y, p1, n1, row1_left, row1_right)
+    s1_bottom_y = y_bus[-1] + 1.5 + 0.3 + TRACK_PITCH * 3.5 + GAP
+    s1b = Row(d, s1_bottom_y, p1, n1, row1_left, row1_right, tracks_below=True)
     s1t = Row(d, channel_top_row_y(s1b, devices["XRMID0"]), p1, n1, row1_left, row1_right)
-    tracks1_b = {net: s1b.y + 0.5 + TRACK_PITCH * n for n, net in enumerate(ins)}
-    tracks1_t = {net: s1t.y + 0.5 + TRACK_PITCH * n for n, net in enumerate(ins)}
-    taps1 = [o + 0.9 for o in [origins1_top[0] - cell1] + origins1_top + [origins1_top[-1] + cell1]]
-    for row in (s1b, s1t):
-        row.rails(x_end, taps1)
     top1 = [stage1[m] for m in (0, 2, 4, 6)]
     bottom1 = [stage1[m] for m in (14, 12, 10, 8)]
+    tracks1_t = {net: s1t.track_y(i) for i, net in enumerate(track_order(top1, ins, True))}
+    tracks1_b = {net: s1b.track_y(i) for i, net in enumerate(track_order(bottom1, ins, True))}
+    taps1 = [o + 0.9 for o in [origins1_top[0] - cell1] + origins1_top + [origins1_top[-1] + cell1]]
+    for row in (s1b, s1t):
+        row.rails(x_start, x_end, taps1)
     nodes1_t = draw_cell_row(d, s1t, origins1_top, top1, tracks1_t, False)
     nodes1_b = draw_cell_row(d, s1b, origins1_top, bottom1, tracks1_b, False)
     for row, sample in ((s1t, stage1[0]), (s1b, stage1[14])):
@@ -447,36 +471,60 @@ def main():
                       devices["XRMID0"])
 
     # clock inputs to stage 1 along equal paths
+    # Each trunk sits right of its input resistor by half of what the rest of its
+    # path lacks, so every clock has the same route to the stage 1 rows.
     x_row_end = row1_right
+    rest = [tracks1_t[net] - res_tops[n] + res_x[n] - x_row_end for n, net in enumerate(ins)]
+    total = max(rest) + 2.0
+    in_trunk_x = [res_x[n] + (total - rest[n]) / 2 for n in range(4)]
+    order = sorted(range(4), key=lambda n: in_trunk_x[n])
+    for a, b in zip(order, order[1:]):
+        assert in_trunk_x[b] - in_trunk_x[a] >= 1.2
+    for n in range(4):
+        for m in range(4):
+            assert m == n or abs(in_trunk_x[n] - res_x[m]) > 0.45 or y_bus[n] > y_bus[m]
+        assert in_trunk_x[n] > ring1["right_x"] + 1.5
     paths = []
     for n, net in enumerate(ins):
-        length = d.m2_vertical(res_x[n], res_tops[n], y_bus[n])
+        length = d.m2_vertical(res_x[n], res_tops[n], y_bus[n], net)
         d.via1(res_x[n], res_tops[n])
         d.via2(res_x[n], y_bus[n])
-        length += d.m3_horizontal(y_bus[n], res_x[n], in_trunk_x[n])
+        length += d.m3_horizontal(y_bus[n], res_x[n], in_trunk_x[n], net)
         d.via2(in_trunk_x[n], y_bus[n])
-        length += d.m2_vertical(in_trunk_x[n], y_bus[n], tracks1_t[net])
+        length += d.m2_vertical(in_trunk_x[n], y_bus[n], tracks1_t[net], net)
         for tracks, row in ((tracks1_b, s1b), (tracks1_t, s1t)):
             d.via2(in_trunk_x[n], tracks[net])
-            d.m3_horizontal(tracks[net], row.x_left, in_trunk_x[n])
+            d.m3_horizontal(tracks[net], row.x_left, in_trunk_x[n], net)
         length += in_trunk_x[n] - x_row_end
         paths.append(length)
     print("pi_core.py: clock paths from input resistor to stage 1 row edge %s um"
           % " ".join("%.2f" % p for p in paths))
     assert max(paths) - min(paths) < 1e-6
 
+    # even out the clock loads
+    # The stubs to the gates differ with the track order, so the top tracks of
+    # the lighter clocks run on past the row's left end.
+    before = dict((net, d.metal[net]) for net in ins)
+    longest = max(before.values())
+    for net in ins:
+        d.m3_horizontal(tracks1_t[net], row1_left - (longest - before[net]), row1_left, net)
+    print("pi_core.py: clock wiring %.1f um each, from %s"
+          % (longest, " ".join("%s %.1f" % (net, before[net]) for net in ins)))
+
     # stage 2 rows
-    s2_bottom_y = s1t.vdd_top + 1.5 + RAIL + RAIL_CLEAR + n2 + GAP
-    s2b = Row(d, s2_bottom_y, p2, n2, row2_left, row2_right)
-    s2t = Row(d, channel_top_row_y(s2b, devices["XRFINE0"]), p2, n2, row2_left, row2_right)
     mid_nets = ["mid%d" % m for m in mids]
-    tracks2_b = {net: s2b.y + 0.4 + TRACK_PITCH * n for n, net in enumerate(mid_nets)}
-    tracks2_t = {net: s2t.y + 0.4 + TRACK_PITCH * n for n, net in enumerate(mid_nets)}
-    taps2 = [o + 0.9 for o in [origins2_top[0] - cell2] + origins2_top + [origins2_top[-1] + cell2]]
-    for row in (s2b, s2t):
-        row.rails(x_end, taps2)
     top2 = [stage2[k] for k in range(8)]
     bottom2 = [stage2[k] for k in range(15, 7, -1)]
+    order2_t = track_order(top2, mid_nets)
+    order2_b = track_order(bottom2, mid_nets)
+    s2_bottom_y = s1t.vdd_top + 1.0 + 0.3 + TRACK_PITCH * (len(order2_b) - 0.5) + GAP
+    s2b = Row(d, s2_bottom_y, p2, n2, row2_left, row2_right, tracks_below=True)
+    s2t = Row(d, channel_top_row_y(s2b, devices["XRFINE0"]), p2, n2, row2_left, row2_right)
+    tracks2_t = {net: s2t.track_y(i) for i, net in enumerate(order2_t)}
+    tracks2_b = {net: s2b.track_y(i) for i, net in enumerate(order2_b)}
+    taps2 = [o + 0.9 for o in [origins2_top[0] - cell2] + origins2_top + [origins2_top[-1] + cell2]]
+    for row in (s2b, s2t):
+        row.rails(x_start, x_end, taps2)
     nodes2_t = draw_cell_row(d, s2t, origins2_top, top2, tracks2_t, True)
     nodes2_b = draw_cell_row(d, s2b, origins2_top, bottom2, tracks2_b, True)
     for row, sample in ((s2t, stage2[0]), (s2b, stage2[15])):
@@ -489,7 +537,7 @@ def main():
                [devices["XRFINE%d" % k] for k in range(14, 7, -1)], devices["XRFINE15"]),
               devices["XRFINE0"])
 
-    # stage 1 outputs out to the stage 2 tracks
+    # stage 1 outputs up to the stage 2 tracks
     node_nets = {("top", i): "mid%d" % m for i, m in enumerate((0, 2, 4, 6))}
     node_nets.update({("bottom", i): "mid%d" % m for i, m in enumerate((14, 12, 10, 8))})
     band = 0
@@ -500,17 +548,35 @@ def main():
         elif key == ("bottom", 0):
             y = ring1["y_rb"] - 0.6
         else:
-            y = ring1["y_rb"] + 0.8 + 0.6 * band
+            y = ring1["y_rb"] + 0.8 + EXPORT_PITCH * band
             band += 1
-        assert y1 + 0.2 <= y <= y2 - 0.2 or y1 - 1e-6 <= y <= y2 + 1e-6
+        assert y1 - 1e-6 <= y <= y2 + 1e-6 and y < ring1["y_rt"] + 1.0 and y > ring1["y_rb"] - 1.0
         trunk = mid_trunk_x[mid_nets.index(net)]
         d.via2(x, y)
-        d.m3_horizontal(y, trunk, x)
+        d.m3_horizontal(y, trunk, x, net)
         d.via2(trunk, y)
-        d.m2_vertical(trunk, y, tracks2_t[net])
-        for tracks, row in ((tracks2_b, s2b), (tracks2_t, s2t)):
+        rows = [(tracks, row, cells) for tracks, row, cells in ((tracks2_b, s2b, bottom2), (tracks2_t, s2t, top2))
+                if net in tracks]
+        d.m2_vertical(trunk, y, rows[-1][0][net], net)
+        for tracks, row, cells in rows:
             d.via2(trunk, tracks[net])
-            d.m3_horizontal(tracks[net], trunk, row.x_right)
+            reach = max(origin + offset + 0.18 for origin, cell in zip(origins2_top, cells)
+                        for offset, half in ((0, "in_a"), (PITCH, "in_b")) if cell[half] == net)
+            d.m3_horizontal(tracks[net], trunk, reach, net)
+
+    # even out the stage 1 loads
+    # Every stage 1 output gets the same length of wire: the shorter ones run on
+    # left of their trunk as open stubs.
+    before = dict((net, d.metal[net]) for net in mid_nets)
+    longest = max(before.values())
+    for net in mid_nets:
+        trunk = mid_trunk_x[mid_nets.index(net)]
+        tracks = tracks2_t if net in tracks2_t else tracks2_b
+        d.m3_horizontal(tracks[net], trunk - (longest - before[net]), trunk, net)
+    print("pi_core.py: stage 1 output wiring %.1f um each, from %s"
+          % (longest, " ".join("%s %.1f" % (net, before[net]) for net in mid_nets)))
+
+    print("pi_core.py: stage 2 tracks, top %s, bottom %s" % (" ".join(order2_t), " ".join(order2_b)))
 
     # supply straps
     rows = [buf_row, s1b, s1t, s2b, s2t]
@@ -532,6 +598,15 @@ def main():
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     d.layout.write(GDS)
     print("pi_core.py: wrote %s" % os.path.relpath(GDS, ROOT))
+
+    # render the picture for the documents
+    view = lay.LayoutView()
+    view.load_layout(GDS, "sg13g2")
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 560, int(560 * bbox.height() / bbox.width()))
+    print("pi_core.py: wrote %s" % os.path.relpath(PNG, ROOT))
 
 
 main()
