@@ -28,29 +28,3 @@ cw_y xdut.xcore.y 0 3f
 * sample and strobe clocks to the front end, about 40 um
 cw_s xdut.xcore.s 0 4f
 cw_ckc xdut.xcore.ckc 0 4f
-
-* pi_core stage outputs on the rings, about 20 um each
-cw_mid0 xdut.xcore.xpi.mid0 0 2f
-cw_mid2 xdut.xcore.xpi.mid2 0 2f
-cw_mid4 xdut.xcore.xpi.mid4 0 2f
-cw_mid6 xdut.xcore.xpi.mid6 0 2f
-cw_mid8 xdut.xcore.xpi.mid8 0 2f
-cw_mid10 xdut.xcore.xpi.mid10 0 2f
-cw_mid12 xdut.xcore.xpi.mid12 0 2f
-cw_mid14 xdut.xcore.xpi.mid14 0 2f
-cw_fine0 xdut.xcore.xpi.fine0 0 2f
-cw_fine1 xdut.xcore.xpi.fine1 0 2f
-cw_fine2 xdut.xcore.xpi.fine2 0 2f
-cw_fine3 xdut.xcore.xpi.fine3 0 2f
-cw_fine4 xdut.xcore.xpi.fine4 0 2f
-cw_fine5 xdut.xcore.xpi.fine5 0 2f
-cw_fine6 xdut.xcore.xpi.fine6 0 2f
-cw_fine7 xdut.xcore.xpi.fine7 0 2f
-cw_fine8 xdut.xcore.xpi.fine8 0 2f
-cw_fine9 xdut.xcore.xpi.fine9 0 2f
-cw_fine10 xdut.xcore.xpi.fine10 0 2f
-cw_fine11 xdut.xcore.xpi.fine11 0 2f
-cw_fine12 xdut.xcore.xpi.fine12 0 2f
-cw_fine13 xdut.xcore.xpi.fine13 0 2f
-cw_fine14 xdut.xcore.xpi.fine14 0 2f
-cw_fine15 xdut.xcore.xpi.fine15 0 2f
