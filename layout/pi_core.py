@@ -36,7 +36,7 @@ Y_OUT = -1.3
 DROP = 1.2
 RAIL = 1.0
 RAIL_CLEAR = 0.6
-TRACK_PITCH = 2.0
+TRACK_PITCH = 4.0
 EXPORT_PITCH = 1.2
 CHANNEL_CLEAR = 0.8
 CHANNEL_END = 1.2
@@ -102,6 +102,20 @@ class Drawing:
         self.square(VIA1, x, y, VIA)
         self.square(METAL1, x, y, PAD)
         self.square(METAL2, x, y, PAD)
+
+    def shield_vertical(self, x, y1, y2, rows):
+        """A grounded Metal2 line, tied to every vss rail that it crosses."""
+        self.m2_vertical(x, y1, y2, "vss")
+        for row in rows:
+            if min(y1, y2) < row.vss_bottom and row.vss_top < max(y1, y2):
+                self.via1(x, (row.vss_bottom + row.vss_top) / 2)
+
+    def shield_band(self, ys, x1, x2, x_tie):
+        """Grounded Metal3 lines between and beside a band's tracks, tied at x_tie."""
+        offset = TRACK_PITCH / 2
+        for y in sorted(set([y - offset for y in ys] + [y + offset for y in ys])):
+            self.m3_horizontal(y, x1, x2, "vss")
+            self.via2(x_tie, y)
 
     def stack(self, x, y):
         self.via1(x, y)
@@ -417,17 +431,24 @@ def main():
     row1_right = x_cells + 5 * cell1 + 0.5
     row2_left = x_cells - cell2 - 0.5
     row2_right = x_cells + 9 * cell2 + 0.5
-    mid_trunk_x = [row2_left - 1.5 - TRACK_PITCH * i for i in range(8)]
-    buffer_pitch = 5.0
-    res_x = [x_cells + 17.0 + buffer_pitch * n for n in range(4)]
+    mid_trunk_x = [row2_left - 2.5 - TRACK_PITCH * i for i in range(8)]
+    buffer_pitch = 2 * TRACK_PITCH + 1.0
+    top1 = [stage1[m] for m in (0, 2, 4, 6)]
+    bottom1 = [stage1[m] for m in (14, 12, 10, 8)]
+    order1_t = track_order(top1, ins, True)
+
+    # Buffers run in the reverse order of their top tracks, which spreads the
+    # equal-path trunks below apart.
+    slot = [len(ins) - 1 - order1_t.index(net) for net in ins]
+    res_x = [x_cells + 17.0 + buffer_pitch * slot[n] for n in range(4)]
     strap_vdd = row2_right + 2.0
     strap_vss = strap_vdd + 1.6
     x_end = strap_vss + 1.0
-    x_start = mid_trunk_x[-1] - 1.0
+    x_start = mid_trunk_x[-1] - TRACK_PITCH / 2 - 1.0
 
     # buffer row
     y = 0.0
-    buf_row = Row(d, y, pb, nb, res_x[0] - 2.4 - 0.5, res_x[-1] + 1.0)
+    buf_row = Row(d, y, pb, nb, min(res_x) - 2.4 - 0.5, max(res_x) + 1.0)
     buf_row.rails(buf_row.x_left, x_end, [x - 2.4 + 0.9 for x in res_x])
     y_res_bottom = buf_row.vdd_top + 0.5 + 1.5
     y_bus = []
@@ -446,15 +467,13 @@ def main():
         d.via1(res_x[n], y_res_bottom)
         res_tops.append(d.resistor(res, res_x[n], y_res_bottom))
     for n in range(4):
-        y_bus.append(res_tops[n] + 1.0 + 0.6 * n)
+        y_bus.append(res_tops[n] + 1.0 + 0.6 * slot[n])
 
     # stage 1 rows
-    s1_bottom_y = y_bus[-1] + 1.5 + 0.3 + TRACK_PITCH * 3.5 + GAP
+    s1_bottom_y = max(y_bus) + 1.5 + 0.3 + TRACK_PITCH * 3.5 + GAP
     s1b = Row(d, s1_bottom_y, p1, n1, row1_left, row1_right, tracks_below=True)
     s1t = Row(d, channel_top_row_y(s1b, devices["XRMID0"]), p1, n1, row1_left, row1_right)
-    top1 = [stage1[m] for m in (0, 2, 4, 6)]
-    bottom1 = [stage1[m] for m in (14, 12, 10, 8)]
-    tracks1_t = {net: s1t.track_y(i) for i, net in enumerate(track_order(top1, ins, True))}
+    tracks1_t = {net: s1t.track_y(i) for i, net in enumerate(order1_t)}
     tracks1_b = {net: s1b.track_y(i) for i, net in enumerate(track_order(bottom1, ins, True))}
     taps1 = [o + 0.9 for o in [origins1_top[0] - cell1] + origins1_top + [origins1_top[-1] + cell1]]
     for row in (s1b, s1t):
@@ -479,7 +498,7 @@ def main():
     in_trunk_x = [res_x[n] + (total - rest[n]) / 2 for n in range(4)]
     order = sorted(range(4), key=lambda n: in_trunk_x[n])
     for a, b in zip(order, order[1:]):
-        assert in_trunk_x[b] - in_trunk_x[a] >= 1.2
+        assert in_trunk_x[b] - in_trunk_x[a] >= TRACK_PITCH
     for n in range(4):
         for m in range(4):
             assert m == n or abs(in_trunk_x[n] - res_x[m]) > 0.45 or y_bus[n] > y_bus[m]
@@ -501,15 +520,17 @@ def main():
           % " ".join("%.2f" % p for p in paths))
     assert max(paths) - min(paths) < 1e-6
 
-    # even out the clock loads
-    # The stubs to the gates differ with the track order, so the top tracks of
-    # the lighter clocks run on past the row's left end.
-    before = dict((net, d.metal[net]) for net in ins)
-    longest = max(before.values())
-    for net in ins:
-        d.m3_horizontal(tracks1_t[net], row1_left - (longest - before[net]), row1_left, net)
-    print("pi_core.py: clock wiring %.1f um each, from %s"
-          % (longest, " ".join("%s %.1f" % (net, before[net]) for net in ins)))
+    # shield the clock trunks and tracks
+    y_shield_low = max(y_bus) + 0.6
+    in_shields = [in_trunk_x[order[0]] - TRACK_PITCH / 2] + \
+        [(in_trunk_x[a] + in_trunk_x[b]) / 2 for a, b in zip(order, order[1:])] + \
+        [in_trunk_x[order[-1]] + TRACK_PITCH / 2]
+    y_shield_high = max(tracks1_t.values()) + TRACK_PITCH / 2
+    for x in in_shields:
+        d.shield_vertical(x, y_shield_low, y_shield_high, [s1b, s1t])
+    for tracks in (tracks1_t, tracks1_b):
+        d.shield_band(list(tracks.values()), row1_left - 0.5, in_shields[-1], in_shields[-1])
+    print("pi_core.py: clock wiring %s um" % " ".join("%s %.1f" % (net, d.metal[net]) for net in ins))
 
     # stage 2 rows
     mid_nets = ["mid%d" % m for m in mids]
@@ -517,7 +538,7 @@ def main():
     bottom2 = [stage2[k] for k in range(15, 7, -1)]
     order2_t = track_order(top2, mid_nets)
     order2_b = track_order(bottom2, mid_nets)
-    s2_bottom_y = s1t.vdd_top + 1.0 + 0.3 + TRACK_PITCH * (len(order2_b) - 0.5) + GAP
+    s2_bottom_y = max(tracks1_t.values()) + TRACK_PITCH / 2 + 0.6 + GAP + 0.3 + TRACK_PITCH * (len(order2_b) - 0.5)
     s2b = Row(d, s2_bottom_y, p2, n2, row2_left, row2_right, tracks_below=True)
     s2t = Row(d, channel_top_row_y(s2b, devices["XRFINE0"]), p2, n2, row2_left, row2_right)
     tracks2_t = {net: s2t.track_y(i) for i, net in enumerate(order2_t)}
@@ -541,6 +562,8 @@ def main():
     node_nets = {("top", i): "mid%d" % m for i, m in enumerate((0, 2, 4, 6))}
     node_nets.update({("bottom", i): "mid%d" % m for i, m in enumerate((14, 12, 10, 8))})
     band = 0
+    exports = {}
+    trunk_order = ["mid0", "mid8", "mid6", "mid10", "mid4", "mid12", "mid2", "mid14"]
     for key, net in sorted(node_nets.items(), key=lambda item: int(item[1][3:])):
         x, y1, y2 = ring1["owners"][key][0]
         if key == ("top", 0):
@@ -551,7 +574,8 @@ def main():
             y = ring1["y_rb"] + 0.8 + EXPORT_PITCH * band
             band += 1
         assert y1 - 1e-6 <= y <= y2 + 1e-6 and y < ring1["y_rt"] + 1.0 and y > ring1["y_rb"] - 1.0
-        trunk = mid_trunk_x[mid_nets.index(net)]
+        trunk = mid_trunk_x[trunk_order.index(net)]
+        exports[net] = y
         d.via2(x, y)
         d.m3_horizontal(y, trunk, x, net)
         d.via2(trunk, y)
@@ -565,17 +589,38 @@ def main():
             d.m3_horizontal(tracks[net], trunk, reach, net)
 
     # even out the stage 1 loads
-    # Every stage 1 output gets the same length of wire: the shorter ones run on
-    # left of their trunk as open stubs.
+    # The stage 1 outputs feed different rows from different ends, and the
+    # heavier ones came out late at slow_cold. Every trunk therefore runs on to
+    # the top band, and the shorter nets get open trunk below their export and,
+    # if that is not enough, open track left of their trunk.
     before = dict((net, d.metal[net]) for net in mid_nets)
-    longest = max(before.values())
+    y_top = max(tracks2_t.values())
     for net in mid_nets:
-        trunk = mid_trunk_x[mid_nets.index(net)]
+        if net not in tracks2_t:
+            d.m2_vertical(mid_trunk_x[trunk_order.index(net)], tracks2_b[net], y_top, net)
+    longest = max(d.metal[net] for net in mid_nets)
+    y_floor = buf_row.vss_bottom
+    y_low = min(exports.values())
+    x_left = min(mid_trunk_x) - TRACK_PITCH
+    for net in mid_nets:
+        trunk = mid_trunk_x[trunk_order.index(net)]
+        down = min(longest - d.metal[net], exports[net] - y_floor)
+        d.m2_vertical(trunk, exports[net] - down, exports[net], net)
+        y_low = min(y_low, exports[net] - down)
+        rest = longest - d.metal[net]
         tracks = tracks2_t if net in tracks2_t else tracks2_b
-        d.m3_horizontal(tracks[net], trunk - (longest - before[net]), trunk, net)
+        d.m3_horizontal(tracks[net], trunk - rest, trunk, net)
+        x_left = min(x_left, trunk - rest - TRACK_PITCH)
     print("pi_core.py: stage 1 output wiring %.1f um each, from %s"
           % (longest, " ".join("%s %.1f" % (net, before[net]) for net in mid_nets)))
 
+    # shield the stage 1 output trunks and tracks
+    mid_shields = [x + TRACK_PITCH / 2 for x in mid_trunk_x] + [mid_trunk_x[-1] - TRACK_PITCH / 2]
+    for x in mid_shields:
+        d.shield_vertical(x, y_low - 1.0, y_top + TRACK_PITCH / 2, [buf_row, s1b, s1t, s2b, s2t])
+    tie = min(mid_shields)
+    for tracks, row in ((tracks2_t, s2t), (tracks2_b, s2b)):
+        d.shield_band(list(tracks.values()), x_left, row.x_right, tie)
     print("pi_core.py: stage 2 tracks, top %s, bottom %s" % (" ".join(order2_t), " ".join(order2_b)))
 
     # supply straps
