@@ -14,11 +14,9 @@ PNG = os.path.join(ROOT, "doc", "pi_core_layout.png")
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout",
                                 "tech", "sg13g2.lyp")
 
-# layers
-ACTIV = (1, 0)
+# kit layers
 GATPOLY = (5, 0)
 CONT = (6, 0)
-PSD = (14, 0)
 METAL1 = (8, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
@@ -28,7 +26,7 @@ METAL3 = (30, 0)
 NWELL = (31, 0)
 EXTBLOCK = (111, 0)
 
-# device column
+# device column and track geometry
 PITCH = 1.8
 GAP = 2.0
 Y_GATE = -0.6
@@ -74,7 +72,6 @@ class Drawing:
             sys.exit("pi_core.py: library SG13_dev not found, set KLAYOUT_PATH to the kit's klayout folder")
         self.variants = {}
         self.layers = {}
-        self.resistor_bodies = []
         self.metal = collections.defaultdict(float)
 
     def layer(self, spec):
@@ -158,8 +155,10 @@ class Drawing:
         origin_x = x - width / 2
         origin_y = y_bottom + 0.28
         self.pcell("rppd", {"w": params["w"], "l": params["l"], "b": params.get("b", "0")}, origin_x, origin_y)
+
+        # Magic drops EXTBlock from the rppd when it writes the GDS for LVS, so the
+        # layer is drawn again in the top cell.
         self.box(EXTBLOCK, origin_x - 0.2, origin_y - 0.61, origin_x + width + 0.2, origin_y + length + 0.61)
-        self.resistor_bodies.append(width * length)
         return origin_y + length + 0.28
 
 
@@ -196,6 +195,7 @@ class Row:
         d.box(METAL1, x_start, self.vdd_bottom, x_end, self.vdd_top)
         d.box(METAL1, x_start, self.vss_bottom, x_end, self.vss_top)
         d.box(NWELL, self.x_left, self.y - 0.5, self.x_right, self.vdd_top + 0.5)
+        # An ntap1 narrower than 1 um breaks the nBuLay width rule (NBL.a).
         for x in tap_xs:
             d.pcell("ntap1", {"w": "1u", "l": "1u"}, x, self.vdd_bottom)
             d.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x + 0.11, self.vss_bottom + 0.11)
@@ -245,14 +245,14 @@ def mos_params(device):
 
 
 def draw_cell_row(drawing, row, origins, cells, tracks, with_output):
-    """Draw the mixing cells of one row; return each cell's output node (drop x, output y)."""
+    """Draw the mixing cells of one row; return the x of each cell's drop to the ring."""
     nodes = []
     for origin, cell in zip(origins, cells):
         xa, xb, xc = origin, origin + PITCH, origin + 2 * PITCH
         row.column(xa, cell["pa"], cell["na"], row.y_in)
         row.column(xb, cell["pb"], cell["nb"], row.y_in)
 
-        # gate stubs to the input tracks
+        # tie the gates to their tracks
         for x, net in ((xa, cell["in_a"]), (xb, cell["in_b"])):
             drawing.via1(x + 0.18, row.y_in)
             y_track = tracks[net]
@@ -294,7 +294,7 @@ def draw_ring(drawing, top_row, bottom_row, top_nodes, bottom_nodes, pitch, resi
     links = []
     owners = {}
 
-    # drops from the cell outputs to the node levels
+    # drop the cell outputs to the node levels
     for x in top_nodes:
         drawing.m2_vertical(x, y_t, top_row.y_join)
         drawing.via2(x, y_t)
@@ -302,7 +302,7 @@ def draw_ring(drawing, top_row, bottom_row, top_nodes, bottom_nodes, pitch, resi
         drawing.m2_vertical(x, bottom_row.y_join, y_b)
         drawing.via2(x, y_b)
 
-    # links within the top row
+    # link the top row
     for k, device in enumerate(top_links):
         x0, x1 = top_nodes[k], top_nodes[k + 1]
         xr, xq = x0 + 0.6, x0 + 1.6
@@ -320,7 +320,7 @@ def draw_ring(drawing, top_row, bottom_row, top_nodes, bottom_nodes, pitch, resi
         links.append(wire)
         owners.setdefault(("top", k + 1), []).append((xq, y_rb, y_t))
 
-    # links within the bottom row
+    # link the bottom row
     for j, device in enumerate(bottom_links):
         x0, x1 = bottom_nodes[j], bottom_nodes[j + 1]
         xr, xq = x0 + 2.6, x0 + 3.6
@@ -338,7 +338,7 @@ def draw_ring(drawing, top_row, bottom_row, top_nodes, bottom_nodes, pitch, resi
         links.append(wire)
         owners.setdefault(("bottom", j + 1), []).append((xq, y_b, y_top))
 
-    # links round the row ends
+    # link round the row ends
     reach = (pitch + length) / 2
     for device, x_node, side in ((left_end, top_nodes[0], -1), (right_end, top_nodes[-1], 1)):
         xr = x_node + side * reach
@@ -390,22 +390,20 @@ def main():
     def gate(name):
         return devices[name]["nets"][1]
 
-    # stage cells in ring order
+    # collect the stage cells in ring order
     mids = [0, 2, 4, 6, 8, 10, 12, 14]
     stage1 = {}
     for m in mids:
         stage1[m] = {"pa": devices["XMPMID%dA" % m], "na": devices["XMNMID%dA" % m],
                      "pb": devices["XMPMID%dB" % m], "nb": devices["XMNMID%dB" % m],
-                     "in_a": gate("XMNMID%dA" % m), "in_b": gate("XMNMID%dB" % m),
-                     "out": devices["XMNMID%dA" % m]["nets"][0]}
+                     "in_a": gate("XMNMID%dA" % m), "in_b": gate("XMNMID%dB" % m)}
     stage2 = {}
     for k in range(16):
         out = "ph%d" % ((k + 8) % 16)
         stage2[k] = {"pa": devices["XMPFINE%dA" % k], "na": devices["XMNFINE%dA" % k],
                      "pb": devices["XMPFINE%dB" % k], "nb": devices["XMNFINE%dB" % k],
                      "pc": devices["XMPOUT%d" % ((k + 8) % 16)], "nc": devices["XMNOUT%d" % ((k + 8) % 16)],
-                     "in_a": gate("XMNFINE%dA" % k), "in_b": gate("XMNFINE%dB" % k),
-                     "out": devices["XMNFINE%dA" % k]["nets"][0], "port": out}
+                     "in_a": gate("XMNFINE%dA" % k), "in_b": gate("XMNFINE%dB" % k), "port": out}
         assert gate("XMNOUT%d" % ((k + 8) % 16)) == "fine%d" % k
 
     p1 = max(width("XMPMID%d%s" % (m, h)) for m in mids for h in "AB")
@@ -421,7 +419,7 @@ def main():
     pb = max(width("XMPIN%s" % net[2:]) for net in ins)
     nb = max(width("XMNIN%s" % net[2:]) for net in ins)
 
-    # horizontal plan
+    # plan the columns
     cell1 = 2 * PITCH
     cell2 = 3 * PITCH
     x_cells = 0.0
@@ -446,7 +444,7 @@ def main():
     x_end = strap_vss + 1.0
     x_start = mid_trunk_x[-1] - TRACK_PITCH / 2 - 1.0
 
-    # buffer row
+    # place the clock buffers and their resistors
     y = 0.0
     buf_row = Row(d, y, pb, nb, min(res_x) - 2.4 - 0.5, max(res_x) + 1.0)
     buf_row.rails(buf_row.x_left, x_end, [x - 2.4 + 0.9 for x in res_x])
@@ -469,7 +467,7 @@ def main():
     for n in range(4):
         y_bus.append(res_tops[n] + 1.0 + 0.6 * slot[n])
 
-    # stage 1 rows
+    # place the stage 1 rows and ring
     s1_bottom_y = max(y_bus) + 1.5 + 0.3 + TRACK_PITCH * 3.5 + GAP
     s1b = Row(d, s1_bottom_y, p1, n1, row1_left, row1_right, tracks_below=True)
     s1t = Row(d, channel_top_row_y(s1b, devices["XRMID0"]), p1, n1, row1_left, row1_right)
@@ -489,7 +487,7 @@ def main():
                        [devices["XRMID%d" % m] for m in (12, 10, 8)], devices["XRMID14"]),
                       devices["XRMID0"])
 
-    # clock inputs to stage 1 along equal paths
+    # route the clocks to stage 1 along equal paths
     # Each trunk sits right of its input resistor by half of what the rest of its
     # path lacks, so every clock has the same route to the stage 1 rows.
     x_row_end = row1_right
@@ -521,6 +519,8 @@ def main():
     assert max(paths) - min(paths) < 1e-6
 
     # shield the clock trunks and tracks
+    # Neighbouring clocks and stage 1 outputs coupled by up to 3 fF along their
+    # tracks and skewed the steps by 10 ps, so grounded lines run between them.
     y_shield_low = max(y_bus) + 0.6
     in_shields = [in_trunk_x[order[0]] - TRACK_PITCH / 2] + \
         [(in_trunk_x[a] + in_trunk_x[b]) / 2 for a, b in zip(order, order[1:])] + \
@@ -532,7 +532,7 @@ def main():
         d.shield_band(list(tracks.values()), row1_left - 0.5, in_shields[-1], in_shields[-1])
     print("pi_core.py: clock wiring %s um" % " ".join("%s %.1f" % (net, d.metal[net]) for net in ins))
 
-    # stage 2 rows
+    # place the stage 2 rows and ring
     mid_nets = ["mid%d" % m for m in mids]
     top2 = [stage2[k] for k in range(8)]
     bottom2 = [stage2[k] for k in range(15, 7, -1)]
@@ -558,7 +558,7 @@ def main():
                [devices["XRFINE%d" % k] for k in range(14, 7, -1)], devices["XRFINE15"]),
               devices["XRFINE0"])
 
-    # stage 1 outputs up to the stage 2 tracks
+    # route the stage 1 outputs to the stage 2 tracks
     node_nets = {("top", i): "mid%d" % m for i, m in enumerate((0, 2, 4, 6))}
     node_nets.update({("bottom", i): "mid%d" % m for i, m in enumerate((14, 12, 10, 8))})
     band = 0
@@ -623,7 +623,7 @@ def main():
         d.shield_band(list(tracks.values()), x_left, row.x_right, tie)
     print("pi_core.py: stage 2 tracks, top %s, bottom %s" % (" ".join(order2_t), " ".join(order2_b)))
 
-    # supply straps
+    # strap the supply rails
     rows = [buf_row, s1b, s1t, s2b, s2t]
     y_low = buf_row.vss_bottom
     y_high = s2t.vdd_top
@@ -638,13 +638,13 @@ def main():
         d.label(METAL2_PIN, x + 0.5, y_high - 1.0, name)
 
     bbox = d.top.dbbox()
-    print("pi_core.py: %d devices placed, %.1f x %.1f um, %.0f um2"
+    print("pi_core.py: %d instances placed, %.1f x %.1f um, %.0f um2"
           % (sum(1 for _ in d.top.each_inst()), bbox.width(), bbox.height(), bbox.width() * bbox.height()))
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     d.layout.write(GDS)
     print("pi_core.py: wrote %s" % os.path.relpath(GDS, ROOT))
 
-    # render the picture for the documents
+    # render the picture
     view = lay.LayoutView()
     view.load_layout(GDS, "sg13g2")
     view.load_layer_props(LAYER_PROPERTIES)
