@@ -34,7 +34,7 @@ Y_OUT = -1.3
 DROP = 1.2
 RAIL = 1.0
 RAIL_CLEAR = 0.6
-TRACK_PITCH = 4.0
+TRACK_PITCH = 3.0
 EXPORT_PITCH = 1.2
 CHANNEL_CLEAR = 0.8
 CHANNEL_END = 1.2
@@ -436,7 +436,8 @@ def main():
     order1_t = track_order(top1, ins, True)
 
     # Buffers run in the reverse order of their top tracks, which spreads the
-    # equal-path trunks below apart.
+    # equal-path trunks below apart. Their buses step down from left to right,
+    # so no trunk meets another clock's riser.
     slot = [len(ins) - 1 - order1_t.index(net) for net in ins]
     res_x = [x_cells + 17.0 + buffer_pitch * slot[n] for n in range(4)]
     strap_vdd = row2_right + 2.0
@@ -465,7 +466,7 @@ def main():
         d.via1(res_x[n], y_res_bottom)
         res_tops.append(d.resistor(res, res_x[n], y_res_bottom))
     for n in range(4):
-        y_bus.append(res_tops[n] + 1.0 + 0.6 * slot[n])
+        y_bus.append(res_tops[n] + 1.0 + 0.6 * (len(ins) - 1 - slot[n]))
 
     # place the stage 1 rows and ring
     s1_bottom_y = max(y_bus) + 1.5 + 0.3 + TRACK_PITCH * 3.5 + GAP
