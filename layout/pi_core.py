@@ -618,7 +618,7 @@ def main():
     # shield the stage 1 output trunks and tracks
     mid_shields = [x + TRACK_PITCH / 2 for x in mid_trunk_x] + [mid_trunk_x[-1] - TRACK_PITCH / 2]
     for x in mid_shields:
-        d.shield_vertical(x, y_low - 1.0, y_top + TRACK_PITCH / 2, [buf_row, s1b, s1t, s2b, s2t])
+        d.shield_vertical(x, y_low - 1.0, y_top + TRACK_PITCH / 2, [s1b, s1t, s2b, s2t])
     tie = min(mid_shields)
     for tracks, row in ((tracks2_t, s2t), (tracks2_b, s2b)):
         d.shield_band(list(tracks.values()), x_left, row.x_right, tie)
