@@ -39,12 +39,17 @@ EXPORT_PITCH = 1.2
 CHANNEL_CLEAR = 0.8
 CHANNEL_END = 1.2
 
-# via and wire sizes
+# manufacturing grid, via and wire sizes
+GRID = 0.005
 VIA = 0.19
 PAD = 0.31
 M2_WIDTH = 0.2
 M3_WIDTH = 0.2
 PIN_PAD = 0.4
+
+# Capacitance per um of each kind of wire, relative to a shielded track, from a
+# fit to Magic's extraction of this layout. Loads are evened out on these weights.
+WEIGHTS = {"stub": 1.0, "trunk": 1.5, "track": 1.0, "wire": 1.0}
 
 
 def read_devices(path):
@@ -80,6 +85,7 @@ class Drawing:
         return self.layers[spec]
 
     def box(self, spec, x1, y1, x2, y2):
+        x1, y1, x2, y2 = (round(value / GRID) * GRID for value in (x1, y1, x2, y2))
         self.top.shapes(self.layer(spec)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
     def square(self, spec, x, y, size):
@@ -124,8 +130,8 @@ class Drawing:
         self.square(METAL2, x, y, PAD)
         self.square(METAL3, x, y, PAD)
 
-    def m2_vertical(self, x, y1, y2, net=None):
-        self.metal[net] += abs(y2 - y1)
+    def m2_vertical(self, x, y1, y2, net=None, kind="wire"):
+        self.metal[net] += WEIGHTS[kind] * abs(y2 - y1)
         if abs(y2 - y1) < 1e-9:
             return 0.0
         low, high = min(y1, y2), max(y1, y2)
@@ -139,8 +145,8 @@ class Drawing:
         self.box(METAL2, low - M2_WIDTH / 2, y - M2_WIDTH / 2, high + M2_WIDTH / 2, y + M2_WIDTH / 2)
         return high - low
 
-    def m3_horizontal(self, y, x1, x2, net=None):
-        self.metal[net] += abs(x2 - x1)
+    def m3_horizontal(self, y, x1, x2, net=None, kind="wire"):
+        self.metal[net] += WEIGHTS[kind] * abs(x2 - x1)
         if abs(x2 - x1) < 1e-9:
             return 0.0
         low, high = min(x1, x2), max(x1, x2)
@@ -256,7 +262,7 @@ def draw_cell_row(drawing, row, origins, cells, tracks, with_output):
         for x, net in ((xa, cell["in_a"]), (xb, cell["in_b"])):
             drawing.via1(x + 0.18, row.y_in)
             y_track = tracks[net]
-            drawing.m2_vertical(x + 0.18, row.y_in, y_track, net)
+            drawing.m2_vertical(x + 0.18, row.y_in, y_track, net, "stub")
             drawing.via2(x + 0.18, y_track)
 
         # join the two halves
@@ -509,15 +515,28 @@ def main():
         d.via2(res_x[n], y_bus[n])
         length += d.m3_horizontal(y_bus[n], res_x[n], in_trunk_x[n], net)
         d.via2(in_trunk_x[n], y_bus[n])
-        length += d.m2_vertical(in_trunk_x[n], y_bus[n], tracks1_t[net], net)
+        length += d.m2_vertical(in_trunk_x[n], y_bus[n], tracks1_t[net], net, "trunk")
         for tracks, row in ((tracks1_b, s1b), (tracks1_t, s1t)):
             d.via2(in_trunk_x[n], tracks[net])
-            d.m3_horizontal(tracks[net], row.x_left, in_trunk_x[n], net)
+            d.m3_horizontal(tracks[net], row.x_left, in_trunk_x[n], net, "track")
         length += in_trunk_x[n] - x_row_end
         paths.append(length)
     print("pi_core.py: clock paths from input resistor to stage 1 row edge %s um"
           % " ".join("%.2f" % p for p in paths))
     assert max(paths) - min(paths) < 1e-6
+
+    # even out the clock loads
+    # The gate stubs and lower tracks differ from clock to clock, and 1.7 fF less
+    # on in4 set it 5 ps early at slow_cold. The lighter clocks' top tracks run on
+    # past the row's left end as open stubs.
+    before = dict((net, d.metal[net]) for net in ins)
+    longest = max(before.values())
+    for net in ins:
+        d.m3_horizontal(tracks1_t[net], row1_left - (longest - before[net]) / WEIGHTS["track"], row1_left, net,
+                        "track")
+    x_pad = row1_left - (longest - min(before.values())) / WEIGHTS["track"]
+    print("pi_core.py: clock wiring %.1f weighted um each, from %s"
+          % (longest, " ".join("%s %.1f" % (net, before[net]) for net in ins)))
 
     # shield the clock trunks and tracks
     # Neighbouring clocks and stage 1 outputs coupled by up to 3 fF along their
@@ -530,8 +549,7 @@ def main():
     for x in in_shields:
         d.shield_vertical(x, y_shield_low, y_shield_high, [s1b, s1t])
     for tracks in (tracks1_t, tracks1_b):
-        d.shield_band(list(tracks.values()), row1_left - 0.5, in_shields[-1], in_shields[-1])
-    print("pi_core.py: clock wiring %s um" % " ".join("%s %.1f" % (net, d.metal[net]) for net in ins))
+        d.shield_band(list(tracks.values()), x_pad - 0.5, in_shields[-1], in_shields[-1])
 
     # place the stage 2 rows and ring
     mid_nets = ["mid%d" % m for m in mids]
@@ -582,12 +600,12 @@ def main():
         d.via2(trunk, y)
         rows = [(tracks, row, cells) for tracks, row, cells in ((tracks2_b, s2b, bottom2), (tracks2_t, s2t, top2))
                 if net in tracks]
-        d.m2_vertical(trunk, y, rows[-1][0][net], net)
+        d.m2_vertical(trunk, y, rows[-1][0][net], net, "trunk")
         for tracks, row, cells in rows:
             d.via2(trunk, tracks[net])
             reach = max(origin + offset + 0.18 for origin, cell in zip(origins2_top, cells)
                         for offset, half in ((0, "in_a"), (PITCH, "in_b")) if cell[half] == net)
-            d.m3_horizontal(tracks[net], trunk, reach, net)
+            d.m3_horizontal(tracks[net], trunk, reach, net, "track")
 
     # even out the stage 1 loads
     # The stage 1 outputs feed different rows from different ends, and the
@@ -598,21 +616,21 @@ def main():
     y_top = max(tracks2_t.values())
     for net in mid_nets:
         if net not in tracks2_t:
-            d.m2_vertical(mid_trunk_x[trunk_order.index(net)], tracks2_b[net], y_top, net)
+            d.m2_vertical(mid_trunk_x[trunk_order.index(net)], tracks2_b[net], y_top, net, "trunk")
     longest = max(d.metal[net] for net in mid_nets)
     y_floor = buf_row.vss_bottom
     y_low = min(exports.values())
     x_left = min(mid_trunk_x) - TRACK_PITCH
     for net in mid_nets:
         trunk = mid_trunk_x[trunk_order.index(net)]
-        down = min(longest - d.metal[net], exports[net] - y_floor)
-        d.m2_vertical(trunk, exports[net] - down, exports[net], net)
+        down = min((longest - d.metal[net]) / WEIGHTS["trunk"], exports[net] - y_floor)
+        d.m2_vertical(trunk, exports[net] - down, exports[net], net, "trunk")
         y_low = min(y_low, exports[net] - down)
-        rest = longest - d.metal[net]
+        rest = (longest - d.metal[net]) / WEIGHTS["track"]
         tracks = tracks2_t if net in tracks2_t else tracks2_b
-        d.m3_horizontal(tracks[net], trunk - rest, trunk, net)
+        d.m3_horizontal(tracks[net], trunk - rest, trunk, net, "track")
         x_left = min(x_left, trunk - rest - TRACK_PITCH)
-    print("pi_core.py: stage 1 output wiring %.1f um each, from %s"
+    print("pi_core.py: stage 1 output wiring %.1f weighted um each, from %s"
           % (longest, " ".join("%s %.1f" % (net, before[net]) for net in mid_nets)))
 
     # shield the stage 1 output trunks and tracks
