@@ -557,6 +557,16 @@ def main():
     bottom2 = [stage2[k] for k in range(15, 7, -1)]
     order2_t = track_order(top2, mid_nets)
     order2_b = track_order(bottom2, mid_nets)
+
+    # A net that feeds both rows takes the nearest track where it has most gates
+    # and the farthest in the other row, which shortens the longest outputs.
+    shared = [net for net in order2_t if net in order2_b]
+    for net in shared:
+        near, far = (order2_t, order2_b) if order2_t.index(net) <= order2_b.index(net) else (order2_b, order2_t)
+        near.remove(net)
+        near.insert(0, net)
+        far.remove(net)
+        far.append(net)
     s2_bottom_y = max(tracks1_t.values()) + TRACK_PITCH / 2 + 0.6 + GAP + 0.3 + TRACK_PITCH * (len(order2_b) - 0.5)
     s2b = Row(d, s2_bottom_y, p2, n2, row2_left, row2_right, tracks_below=True)
     s2t = Row(d, channel_top_row_y(s2b, devices["XRFINE0"]), p2, n2, row2_left, row2_right)
@@ -582,7 +592,7 @@ def main():
     node_nets.update({("bottom", i): "mid%d" % m for i, m in enumerate((14, 12, 10, 8))})
     band = 0
     exports = {}
-    trunk_order = ["mid0", "mid8", "mid6", "mid10", "mid4", "mid12", "mid2", "mid14"]
+    trunk_order = ["mid0", "mid14", "mid8", "mid12", "mid10", "mid6", "mid4", "mid2"]
     for key, net in sorted(node_nets.items(), key=lambda item: int(item[1][3:])):
         x, y1, y2 = ring1["owners"][key][0]
         if key == ("top", 0):
@@ -610,14 +620,15 @@ def main():
     # even out the stage 1 loads
     # The stage 1 outputs feed different rows from different ends, and the
     # heavier ones came out late at slow_cold. Every trunk therefore runs on to
-    # the top band, and the shorter nets get open trunk below their export and,
-    # if that is not enough, open track left of their trunk.
+    # the top band as far as it needs, and the shorter nets get open trunk below
+    # their export and, if that is not enough, open track left of their trunk.
     before = dict((net, d.metal[net]) for net in mid_nets)
+    longest = max(before.values())
     y_top = max(tracks2_t.values())
     for net in mid_nets:
         if net not in tracks2_t:
-            d.m2_vertical(mid_trunk_x[trunk_order.index(net)], tracks2_b[net], y_top, net, "trunk")
-    longest = max(d.metal[net] for net in mid_nets)
+            up = min((longest - d.metal[net]) / WEIGHTS["trunk"], y_top - tracks2_b[net])
+            d.m2_vertical(mid_trunk_x[trunk_order.index(net)], tracks2_b[net], tracks2_b[net] + up, net, "trunk")
     y_floor = buf_row.vss_bottom
     y_low = min(exports.values())
     x_left = min(mid_trunk_x) - TRACK_PITCH
