@@ -12,7 +12,8 @@ vdd vdd 0 pwl(0 0 2n {vdd})
 vss vss 0 0
 vclk yin 0 pulse(0 {vdd} 2.5n 40p 40p 460p 1n)
 xyb y yin vdd vss sg13g2_buf_4
-xclk y s ckc ckl vdd vss sampclk
+xclk y s q ckc ckl vdd vss sampclk
+cq q 0 2f
 
 * step sw while th holds, so every track sees a new level
 vsw swsrc 0 pwl(0 0 2n 0.6 {tbase+0.5n} 0.6 {tbase+0.52n} 0.6 {tbase+2.5n} 0.6 {tbase+2.52n} 0.6 {tbase+4.5n} 0.6 {tbase+4.52n} 0.6 {tbase+6.5n} 0.6 {tbase+6.52n} 0.6 {tbase+8.5n} 0.6 {tbase+8.52n} 0.2 {tbase+10.5n} 0.2 {tbase+10.52n} 0.6 {tbase+12.5n} 0.6 {tbase+12.52n} 0.3 {tbase+14.5n} 0.3 {tbase+14.52n} 0.9 {tbase+16.5n} 0.9 {tbase+16.52n} 0.4 {tbase+18.5n} 0.4 {tbase+18.52n} 0.8 {tbase+20.5n} 0.8 {tbase+20.52n} 0.5 {tbase+22.5n} 0.5 {tbase+22.52n} 0.7 {tbase+24.5n} 0.7 {tbase+24.52n} 0.2 {tbase+26.5n} 0.2 {tbase+26.52n} 1.0)

@@ -9,7 +9,7 @@ xin_ckl ckl_load ckl vdd vss sg13g2_inv_4
 ain [ckl vdd] [ckl_d power_good_d] steps_in
 
 * step the position on every ckl rise after reset, as casweep_ctrl does in a sweep
-* The selects reach the bridge 0.8 ns after ckl rises, 100 ps of it in d_cosim, as in ctrl.
+* The root and the selects reach the bridge 1.0 ns after ckl rises, 100 ps of it in d_cosim, as in ctrl.
 .model steps_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/casweep_steps_cosim.vvp"] delay=100p
 alogic [ckl_d power_good_d] [root_d sele0_d sele1_d sele2_d selo0_d selo1_d selo2_d] steps_logic
 

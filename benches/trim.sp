@@ -12,7 +12,8 @@ vdd vdd 0 pwl(0 0 2n {vdd})
 vss vss 0 0
 vclk yin 0 pulse(0 {vdd} 2.5n 40p 40p 460p 1n)
 xyb y yin vdd vss sg13g2_buf_4
-xclk y s ckc ckl vdd vss sampclk
+xclk y s q ckc ckl vdd vss sampclk
+cq q 0 2f
 
 * hold sw at the test level, with one low sample that clears the decision first
 vsw swsrc 0 pwl(0 0 2n {level} {tbase+2.5n} {level} {tbase+2.52n} {before} {tbase+4.5n} {before} {tbase+4.52n} {level})

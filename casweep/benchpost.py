@@ -15,6 +15,9 @@ DEC_READ_EARLY_S = 10e-12
 UNTRIMMED_START_S = 8e-9
 VTH_RECOVERY_S = 50e-9
 OUTPUTS_DEFINED_S = 5e-9
+CLOCK_PERIOD_S = 1e-9
+STEPS_COLUMNS = ["s", "root", "even", "odd", "y", "q", "load"] + \
+    [f"sel{half}{bit}" for half in "eo" for bit in range(3)] + [f"ph{index}" for index in range(16)]
 LOCATE_COLUMNS = ["done", "tick"] + [f"edge{bit}" for bit in range(5)] + ["found"]
 
 
@@ -25,34 +28,163 @@ def run_folder():
     return Path(folder)
 
 
-def root_margin_ps(time, root, even, odd, level, start):
-    """Least distance of a root switch from the edges of the window in which both halves are low."""
+def root_window_ps(time, root, even, odd, level, start):
+    """Distances of each root switch from the opening and the closing of the window in which
+    both halves are low; a switch while a half is high counts -1000 ps on both sides."""
     halves = [(half, measure.crossings(time, half, level, rising=False),
                measure.crossings(time, half, level)) for half in (even, odd)]
-    margins = []
+    after_open = []
+    before_close = []
     switches = measure.transitions(time, root, level)
     for moment in switches[switches > start]:
         ends = []
         opens = []
         for half, falls, rises in halves:
             if np.interp(moment, time, half) >= level:
-                return -1000.0
+                ends = opens = None
+                break
             before = falls[falls < moment]
             after = rises[rises > moment]
             if before.size == 0 or after.size == 0:
                 continue
             opens.append(before[-1])
             ends.append(after[0])
-        if opens and ends:
-            margins.append(min(moment - max(opens), min(ends) - moment) * 1e12)
-    if not margins:
+        if ends is None:
+            after_open.append(-1000.0)
+            before_close.append(-1000.0)
+        elif opens and ends:
+            after_open.append((moment - max(opens)) * 1e12)
+            before_close.append((min(ends) - moment) * 1e12)
+    if not after_open:
         raise measure.MeasureError("no root switch inside the waveform")
+    return np.array(after_open), np.array(before_close)
+
+
+def root_margin_ps(time, root, even, odd, level, start):
+    """Least distance of a root switch from the edges of the window in which both halves are low."""
+    after_open, before_close = root_window_ps(time, root, even, odd, level, start)
+    return min(after_open.min(), before_close.min())
+
+
+def root_delay_ps(time, root, y, level, start):
+    """Greatest delay from the fall of y to the root switch that it loads."""
+    falls = measure.crossings(time, y, level, rising=False)
+    switches = measure.transitions(time, root, level)
+    delays = []
+    for moment in switches[switches > start]:
+        before = falls[falls < moment]
+        if before.size:
+            delays.append((moment - before[-1]) * 1e12)
+    if not delays:
+        raise measure.MeasureError("no root switch after a fall of y")
+    return max(delays)
+
+
+def selected_half(time, root, level, moment, even, odd):
+    """The half that the root selects at a moment, odd when root is high."""
+    return odd if np.interp(moment, time, root) > level else even
+
+
+def settle_margin_ps(time, signal, y, supply, start):
+    """Least time from a divider output settling to the fall of the y pulse that toggled it.
+
+    The output settles when it passes 90 % of the supply rising or 10 % falling.
+    """
+    settles = np.sort(np.concatenate([measure.crossings(time, signal, 0.9 * supply),
+                                      measure.crossings(time, signal, 0.1 * supply, rising=False)]))
+    rises = measure.crossings(time, y, supply / 2)
+    falls = measure.crossings(time, y, supply / 2, rising=False)
+    margins = []
+    for moment in settles[settles > start]:
+        earlier = rises[rises < moment]
+        if earlier.size == 0:
+            continue
+        later = falls[falls > earlier[-1]]
+        if later.size == 0:
+            continue
+        margins.append((later[0] - moment) * 1e12)
+    if not margins:
+        raise measure.MeasureError("the qualifier never settled after a rising y")
+    return min(margins)
+
+
+def half_high_pct(time, root, even, odd, level, start):
+    """Least high time of the selected half, in percent of the clock period."""
+    shares = []
+    for half, odd_half in ((even, False), (odd, True)):
+        falls = measure.crossings(time, half, level, rising=False)
+        rises = measure.crossings(time, half, level)
+        for rise in rises[rises > start]:
+            if (np.interp(rise, time, root) > level) != odd_half:
+                continue
+            after = falls[falls > rise]
+            if after.size:
+                shares.append((after[0] - rise) / CLOCK_PERIOD_S * 100)
+    if not shares:
+        raise measure.MeasureError("no pulse of a selected half")
+    return min(shares)
+
+
+def delays_after_half_ps(time, root, even, odd, y, target, level, start):
+    """Greatest delay from the selected half's rise to the next rise of target."""
+    rises = measure.crossings(time, y, level)
+    edges = measure.crossings(time, target, level)
+    delays = []
+    for moment in edges[edges > start]:
+        before = rises[rises < moment]
+        if before.size == 0:
+            continue
+        half = selected_half(time, root, level, before[-1], even, odd)
+        starts = measure.crossings(time, half, level)
+        starts = starts[starts < before[-1]]
+        if starts.size:
+            delays.append((moment - starts[-1]) * 1e12)
+    if not delays:
+        raise measure.MeasureError("no edge after a rise of the selected half")
+    return max(delays)
+
+
+def select_margin_ps(time, root, load, y, halves, lines, phases, level, start):
+    """Least time from a staged select settling through its half to the root load that returns the root to it.
+
+    halves, lines and phases map even and odd to the half's output, its three registered
+    select lines (least significant first) and its eight phases. The select settles when
+    the last of its lines has switched, plus the half's own delay from its selected phase
+    to its output, measured at the next rise of that half.
+    """
+    loads = measure.crossings(time, load, level)
+    loads = loads[loads > start]
+    rises = measure.crossings(time, y, level)
+    margins = []
+    for previous, moment in zip(loads[:-1], loads[1:]):
+        after = rises[rises > moment]
+        if after.size == 0:
+            continue
+        name = "odd" if np.interp(after[0], time, root) > level else "even"
+        switched = [measure.transitions(time, line, level) for line in lines[name]]
+        switched = np.concatenate([edges[(edges > previous) & (edges < moment)] for edges in switched])
+        if switched.size == 0:
+            continue
+        code = measure.bits_to_code([np.interp(moment, time, line) for line in lines[name]], level)
+        half_rises = measure.crossings(time, halves[name], level)
+        half_rises = half_rises[half_rises > moment]
+        phase_rises = measure.crossings(time, phases[name][code], level)
+        if half_rises.size == 0:
+            continue
+        phase_rises = phase_rises[phase_rises < half_rises[0]]
+        if phase_rises.size == 0:
+            continue
+        settled = switched.max() + half_rises[0] - phase_rises[-1]
+        margins.append((moment - settled) * 1e12)
+    if not margins:
+        raise measure.MeasureError("no select change before a root load")
     return min(margins)
 
 
 def steps_figures(folder):
-    time, waves = measure.read_wrdata(folder / "steps.txt", ["s", "root", "even", "odd"])
-    level = waves["s"].max() / 2
+    time, waves = measure.read_wrdata(folder / "steps.txt", STEPS_COLUMNS)
+    supply = waves["s"].max()
+    level = supply / 2
     edges = measure.crossings(time, waves["s"], level)
     edges = edges[edges > SETTLE_S]
     # A lost multiplexer edge lengthens a period by 1 ns, so fewer than 17 edges may fit
@@ -64,10 +196,28 @@ def steps_figures(folder):
     figures = {f"step{index}_ps": value for index, value in enumerate(steps)}
     figures["step_min_ps"] = steps.min()
     figures["step_max_ps"] = steps.max()
+    figures["worst_step_error_ps"] = measure.worst_step_error_ps(steps)
     figures["within_25ps"] = measure.within(steps, 25.0) if steps.size == STEPS else 0
     figures["steps_measured"] = steps.size
-    figures["root_margin_ps"] = root_margin_ps(time, waves["root"], waves["even"], waves["odd"],
-                                               level, edges[0])
+
+    # root, qualifier and select timing
+    start = edges[0]
+    root, even, odd, y = waves["root"], waves["even"], waves["odd"], waves["y"]
+    figures["root_margin_ps"] = root_margin_ps(time, root, even, odd, level, start)
+    after_open, before_close = root_window_ps(time, root, even, odd, level, start)
+    figures["root_after_open_ps"] = after_open.min()
+    figures["root_before_close_ps"] = before_close.min()
+    figures["root_delay_ps"] = root_delay_ps(time, root, y, level, start)
+    figures["q_margin_ps"] = settle_margin_ps(time, waves["q"], y, supply, start)
+    figures["half_high_pct"] = half_high_pct(time, root, even, odd, level, start)
+    figures["half_to_q_ps"] = delays_after_half_ps(time, root, even, odd, y, waves["q"], level, start)
+    figures["half_to_s_ps"] = delays_after_half_ps(time, root, even, odd, y, waves["s"], level, start)
+    lines = {half: [waves[f"sel{half[0]}{bit}"] for bit in range(3)] for half in ("even", "odd")}
+    phases = {half: [waves[f"ph{2 * code + offset}"] for code in range(8)]
+              for half, offset in (("even", 0), ("odd", 1))}
+    figures["select_margin_ps"] = select_margin_ps(time, root, waves["load"], y,
+                                                   {"even": even, "odd": odd}, lines, phases,
+                                                   level, start)
     return figures
 
 

@@ -87,3 +87,11 @@ def bits_to_code(levels, threshold):
             raise MeasureError(f"bit {bit} has no level")
         code |= int(level > threshold) << bit
     return code
+
+
+def worst_step_error_ps(steps, nominal_ps=STEP_PS):
+    """Largest distance of a step from nominal, in either direction."""
+    steps = np.asarray(steps, dtype=float)
+    if steps.size == 0:
+        raise MeasureError("no steps to judge")
+    return float(np.abs(steps - nominal_ps).max())

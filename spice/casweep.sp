@@ -6,9 +6,9 @@
 xpi ck0 ck90 ck180 ck270 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
 + vdd vss pi_core
 xmux ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ph8 ph9 ph10 ph11 ph12 ph13 ph14 ph15
-+ sele0 sele1 sele2 selo0 selo1 selo2 root y vdd vss mux16
-xrs root_d s y root vdd vss rootsel
-xsc y s ckc ckl vdd vss sampclk
++ sele0 sele1 sele2 selo0 selo1 selo2 root load y vdd vss mux16
+xrs root_d q y root load vdd vss rootsel
+xsc y s q ckc ckl vdd vss sampclk
 
 * sampling front end
 xth sw vth cal s hold vdd vss th

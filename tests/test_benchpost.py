@@ -124,3 +124,152 @@ def test_decision_setup_takes_the_clock_after_its_strobe(changes, expected):
 def test_decision_setup_needs_a_change():
     with pytest.raises(measure.MeasureError):
         benchpost.decision_setup_ps(np.array([]), np.array([1e-9]), np.array([2e-9]))
+
+
+def clock(time, rises, high_s):
+    """Logic waveform high for high_s after each rise, with 20 ps edges."""
+    edges = []
+    for rise in rises:
+        edges += [rise, rise + high_s]
+    return logic_level(time, edges)
+
+
+@pytest.mark.parametrize("q_edges, expected", [
+    ([1.2e-9, 2.1e-9], 242.0),
+    ([1.05e-9, 2.25e-9], 192.0),
+])
+def test_qualifier_margin_takes_the_worse_edge(q_edges, expected):
+    time = np.linspace(0, 4e-9, 4001)
+    y = clock(time, [1.0e-9, 2.0e-9, 3.0e-9], 0.45e-9)
+    q = logic_level(time, q_edges)
+    # q settles 18 ps after its edge starts, y crosses mid-supply 10 ps after its own
+    margin = benchpost.settle_margin_ps(time, q, y, HIGH, 0.5e-9)
+    assert margin == pytest.approx(expected, abs=1.0)
+
+
+def test_qualifier_settling_after_y_falls_is_negative():
+    time = np.linspace(0, 4e-9, 4001)
+    y = clock(time, [1.0e-9, 2.0e-9, 3.0e-9], 0.45e-9)
+    q = logic_level(time, [1.5e-9, 2.1e-9])
+    assert benchpost.settle_margin_ps(time, q, y, HIGH, 0.5e-9) == pytest.approx(-58.0, abs=1.0)
+
+
+def test_qualifier_that_never_moves_fails():
+    time = np.linspace(0, 4e-9, 4001)
+    y = clock(time, [1.0e-9, 2.0e-9], 0.45e-9)
+    with pytest.raises(measure.MeasureError):
+        benchpost.settle_margin_ps(time, np.zeros(time.size), y, HIGH, 0.5e-9)
+
+
+@pytest.mark.parametrize("even_high, odd_high, expected", [
+    (0.48e-9, 0.46e-9, 46.0),
+    (0.46e-9, 0.48e-9, 46.0),
+    (0.52e-9, 0.47e-9, 47.0),
+])
+def test_half_high_time_counts_only_the_selected_half(even_high, odd_high, expected):
+    time = np.linspace(0, 6e-9, 6001)
+    root = logic_level(time, [2.8e-9])
+    even = clock(time, [1.0e-9, 2.0e-9, 3.0e-9, 4.0e-9], even_high)
+    odd = clock(time, [1.0625e-9, 2.0625e-9, 3.0625e-9, 4.0625e-9], odd_high)
+    # a short pulse while the odd half is idle must not count
+    odd = np.maximum(odd, clock(time, [2.6e-9], 0.1e-9))
+    share = benchpost.half_high_pct(time, root, even, odd, HIGH / 2, 0.5e-9)
+    assert share == pytest.approx(expected, abs=0.1)
+
+
+def select_case(first_change, second_change):
+    """Two root loads that return the root to each half, with known select settling."""
+    time = np.linspace(0, 8e-9, 8001)
+    load = clock(time, [1.5e-9, 3.5e-9, 5.5e-9], 0.3e-9)
+    root = logic_level(time, [1.7e-9, 3.7e-9, 5.7e-9])
+    y = clock(time, [2.06e-9, 4.12e-9, 6.2e-9], 0.45e-9)
+    flat = np.zeros(time.size)
+    lines = {"even": [logic_level(time, [first_change]), flat, flat],
+             "odd": [flat, logic_level(time, [second_change]), flat]}
+    phases = {"even": [flat] * 8, "odd": [flat] * 8}
+    # even selects ph2 (code 1) and odd ph5 (code 2)
+    phases["even"][1] = clock(time, [3.7e-9], 0.45e-9)
+    phases["odd"][2] = clock(time, [5.6e-9], 0.45e-9)
+    halves = {"even": clock(time, [4.1e-9], 0.45e-9), "odd": clock(time, [6.15e-9], 0.45e-9)}
+    return time, root, load, y, halves, lines, phases
+
+
+@pytest.mark.parametrize("first_change, second_change, expected", [
+    (2.3e-9, 4.5e-9, 450.0),
+    (2.9e-9, 4.2e-9, 200.0),
+])
+def test_select_margin_adds_the_half_delay_and_takes_the_least(first_change, second_change, expected):
+    # settled = line change + (half rise - phase rise): 400 ps for even, 550 ps for odd
+    time, root, load, y, halves, lines, phases = select_case(first_change, second_change)
+    margin = benchpost.select_margin_ps(time, root, load, y, halves, lines, phases, HIGH / 2, 1e-9)
+    assert margin == pytest.approx(expected, abs=2.0)
+
+
+def test_select_settling_after_the_load_is_negative():
+    time, root, load, y, halves, lines, phases = select_case(3.3e-9, 4.5e-9)
+    margin = benchpost.select_margin_ps(time, root, load, y, halves, lines, phases, HIGH / 2, 1e-9)
+    assert margin == pytest.approx(-200.0, abs=2.0)
+
+
+def test_select_margin_without_a_select_change_fails():
+    time, root, load, y, halves, lines, phases = select_case(2.3e-9, 4.5e-9)
+    flat = np.zeros(time.size)
+    lines = {"even": [flat] * 3, "odd": [flat] * 3}
+    with pytest.raises(measure.MeasureError, match="no select change"):
+        benchpost.select_margin_ps(time, root, load, y, halves, lines, phases, HIGH / 2, 1e-9)
+
+
+def test_steps_with_the_old_columns_fail(tmp_path):
+    time = np.linspace(0, 10e-9, 101)
+    write_wrdata(tmp_path / "steps.txt", time, [np.zeros(time.size)] * 4)
+    with pytest.raises(measure.MeasureError, match="columns"):
+        benchpost.steps_figures(tmp_path)
+
+
+def test_delay_after_the_selected_half_takes_the_greatest():
+    time = np.linspace(0, 6e-9, 6001)
+    root = logic_level(time, [2.8e-9])
+    even = clock(time, [1.0e-9, 2.0e-9], 0.45e-9)
+    odd = clock(time, [3.0625e-9, 4.0625e-9], 0.45e-9)
+    y = clock(time, [1.2e-9, 2.2e-9, 3.2625e-9, 4.2625e-9], 0.45e-9)
+    q = logic_level(time, [1.5e-9, 2.5e-9, 3.7e-9])
+    # 500 ps after the even rise, then 637.5 ps after the odd rise
+    assert benchpost.delays_after_half_ps(time, root, even, odd, y, q, HIGH / 2, 0.5e-9) == \
+        pytest.approx(637.5, abs=1.0)
+
+
+def window_case(switch):
+    """Even high 1.0 to 1.5 ns, odd 62.5 ps later, the root switching once at switch."""
+    time = np.linspace(0, 4e-9, 4001)
+    even = clock(time, [1.0e-9, 2.0e-9, 3.0e-9], 0.5e-9)
+    odd = clock(time, [1.0625e-9, 2.0625e-9, 3.0625e-9], 0.5e-9)
+    root = logic_level(time, [switch])
+    return time, root, even, odd
+
+
+@pytest.mark.parametrize("switch, after_open, before_close", [
+    (1.7e-9, 137.5, 300.0),
+    (1.9e-9, 337.5, 100.0),
+])
+def test_root_window_measures_both_edges(switch, after_open, before_close):
+    # the odd half falls last, at 1.5725 ns, the even half rises first, at 2.01 ns, and every
+    # crossing lies 10 ps into its edge
+    time, root, even, odd = window_case(switch)
+    opened, closed = benchpost.root_window_ps(time, root, even, odd, HIGH / 2, 0.5e-9)
+    assert opened[0] == pytest.approx(after_open, abs=1.0)
+    assert closed[0] == pytest.approx(before_close, abs=1.0)
+    assert benchpost.root_margin_ps(time, root, even, odd, HIGH / 2, 0.5e-9) == \
+        pytest.approx(min(after_open, before_close), abs=1.0)
+
+
+def test_root_switch_while_a_half_is_high_counts_as_lost():
+    time, root, even, odd = window_case(1.3e-9)
+    assert benchpost.root_margin_ps(time, root, even, odd, HIGH / 2, 0.5e-9) == -1000.0
+
+
+def test_root_delay_takes_the_greatest_after_the_fall_of_y():
+    time = np.linspace(0, 6e-9, 6001)
+    y = clock(time, [1.0e-9, 3.0e-9], 0.5e-9)
+    root = logic_level(time, [1.7e-9, 3.8e-9])
+    # 200 ps, then 300 ps after y falls
+    assert benchpost.root_delay_ps(time, root, y, HIGH / 2, 0.5e-9) == pytest.approx(300.0, abs=1.0)

@@ -100,3 +100,19 @@ def test_transitions_merge_both_directions_in_order():
     assert np.all(np.diff(both) > 0)
     assert both[0] == pytest.approx(rising[0])
     assert both[1] == pytest.approx(falling[0])
+
+
+@pytest.mark.parametrize("steps, expected", [
+    ([50.0, 75.0, 62.5], 12.5),
+    ([75.0, 50.0, 62.5], 12.5),
+    ([40.0, 70.0], 22.5),
+    ([62.5, 85.0], 22.5),
+    ([62.5, 1062.5], 1000.0),
+])
+def test_worst_step_error_takes_either_side(steps, expected):
+    assert measure.worst_step_error_ps(steps) == pytest.approx(expected)
+
+
+def test_worst_step_error_needs_steps():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_step_error_ps([])
