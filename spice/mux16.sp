@@ -2,8 +2,8 @@
 .subckt mux16_nand a b y vdd vss
 XMpa y a vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMpb y b vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMna y a x vss sg13_lv_nmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ 3.3x kit area for matching, stack wide enough that the rising output keeps pace with the falling one
-XMnb x b vss vss sg13_lv_nmos w=1.6u l=0.2u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMna y a x vss sg13_lv_nmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ 3.1x kit area for matching, stack wide enough that the rising output keeps pace with the falling one
+XMnb x b vss vss sg13_lv_nmos w=1.5u l=0.2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends mux16_nand
 
 * Split the pull-down into two half stacks in swapped order, so that both
