@@ -26,8 +26,15 @@ xdut ck0 ck90 ck180 ck270 sw vth dec ckl vdd vss steps_top
 .control
 set num_threads=1
 option method=gear
+
+* save the clocks, the halves, their registered selects and the phases
 save xdut.xcore.s xdut.xcore.root xdut.xcore.xmux.ye xdut.xcore.xmux.yo xdut.xcore.y xdut.xcore.q xdut.xcore.load xdut.xcore.xmux.le0 xdut.xcore.xmux.le1 xdut.xcore.xmux.le2 xdut.xcore.xmux.lo0 xdut.xcore.xmux.lo1 xdut.xcore.xmux.lo2 xdut.xcore.ph0 xdut.xcore.ph1 xdut.xcore.ph2 xdut.xcore.ph3 xdut.xcore.ph4 xdut.xcore.ph5 xdut.xcore.ph6 xdut.xcore.ph7 xdut.xcore.ph8 xdut.xcore.ph9 xdut.xcore.ph10 xdut.xcore.ph11 xdut.xcore.ph12 xdut.xcore.ph13 xdut.xcore.ph14 xdut.xcore.ph15
+
+* Keep the 10 ps step limit and ngspice's own trtol for XSPICE devices. A 20 ps limit, or
+* trtol 7, moved single steps by 1.3 to 8 ps at slow_cold against this setting.
 tran 5p 48n 0 10p
+
+* write what steps_figures reads
 wrdata steps.txt v(xdut.xcore.s) v(xdut.xcore.root) v(xdut.xcore.xmux.ye) v(xdut.xcore.xmux.yo) v(xdut.xcore.y) v(xdut.xcore.q) v(xdut.xcore.load) v(xdut.xcore.xmux.le0) v(xdut.xcore.xmux.le1) v(xdut.xcore.xmux.le2) v(xdut.xcore.xmux.lo0) v(xdut.xcore.xmux.lo1) v(xdut.xcore.xmux.lo2) v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6) v(xdut.xcore.ph7) v(xdut.xcore.ph8) v(xdut.xcore.ph9) v(xdut.xcore.ph10) v(xdut.xcore.ph11) v(xdut.xcore.ph12) v(xdut.xcore.ph13) v(xdut.xcore.ph14) v(xdut.xcore.ph15)
 .endc
 .end

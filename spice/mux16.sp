@@ -30,12 +30,12 @@ XMn y a vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd
 .ends mux16_inv
 
 .subckt mux16_clkinv2 a y vdd vss
-XMp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMp y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ tapers up from the small inverter on load
 XMn y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends mux16_clkinv2
 
 .subckt mux16_clkinv4 a y vdd vss
-XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the NMOS clock gates of all six slaves, or the PMOS clock gates of the masters
 XMn y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends mux16_clkinv4
 
@@ -47,14 +47,14 @@ XMn y a vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.6
 * The root stage is wider and shorter than the tree's, because y carries the divider and
 * rootsel, and the root switch must land inside the window at the slow corners.
 .subckt mux16_rootnand a b y vdd vss
-XMpa y a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMpa y a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ twice the tree gate, drives the wide output NAND
 XMpb y b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMna y a x vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
+XMna y a x vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ 4x kit area, so the even and odd paths still match
 XMnb x b vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
 .ends mux16_rootnand
 
 .subckt mux16_rootnandsym a b y vdd vss
-XMpa y a vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u
+XMpa y a vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u $ drives y, its rise balanced against the two parallel stacks
 XMpb y b vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1 as=1.122p ad=1.122p ps=7.28u pd=7.28u
 XMna1 y a x1 vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u
 XMnb1 x1 b vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u

@@ -1,8 +1,8 @@
 * rootsel
 .subckt rootsel root_d q y root load vdd vss
 
-* qualifier complement, the only load that rootsel puts on q
-XMqbp qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* qualifier complement
+XMqbp qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ small, q is the divider node itself
 XMqbn qb q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * load clock, high while y is low and q is high

@@ -8,6 +8,8 @@ XMi2p yc yn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u p
 XMi2n yc yn vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * true single-phase divider flop, toggling on each rising y
+* Its output node q is also given out, lightly loaded, as the qualifier of rootsel's load
+* clock. q settles long before s, which carries th's switches and the strobe line.
 XMa1p a1 q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMa2p x yc a1 vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMa1n x q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
