@@ -1,32 +1,53 @@
 Sample-clock timing
 ===================
 
-The multiplexer root output y clocks the divider in sampclk, and every rising edge of y
-toggles it. The divider's own output node Q is high while the sample clock S is high,
-so Q rises on the rising y that samples and falls on the rising y that follows. S is
-taken from Q through two stages, because it drives both switches of th and the strobe
-line. The logic clock CKL is Q's complement, taken through one stage.
+The multiplexer's root output y clocks the divider in sampclk, and every rising edge of y
+toggles it. The divider's own output node Q is high while the sample clock S is high, so
+Q rises on the rising y that samples and falls on the rising y after it. S is taken from
+Q through two stages, because it drives both switches of th and the strobe line, and the
+logic clock CKL is Q's complement through one stage.
 
 rootsel loads ROOT while y is low and Q is high, so the root moves once in every sample
-period, on the falling y after the sampling edge. The root then switches inside the
-window in which both halves of mux16 are low. The load pulse ends when the next rising y
-comes from the other half, and that edge also passes each half's staged select from its
-register in mux16 into the half. Only the half that the root has just left sees a new
-select, so it settles while the half is idle.
+period, on the falling y after the sampling edge, and switches inside the window in which
+both halves of mux16 are low. The load pulse ends when the next rising y comes from the
+other half. At that moment the select register in mux16 passes each half's staged select
+into the half. Only the half that the root has just left receives a new select, and it
+settles there while the half is idle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Block
+     - Pin
+     - Description
+   * - sampclk
+     - q
+     - divider node, high while S is high, the qualifier of the load clock
+   * - rootsel
+     - load
+     - load clock, high while y is low and q is high; ROOT is taken on its rise
+   * - mux16
+     - load
+     - the select registers take sele and selo while load is high and pass them into
+       the halves when load falls
+
+A select register has a master that is open while load is high and a slave that is open
+while load is low, each clocked through mux16's own buffers from load. The slaves close
+two inverters before the masters open, so that a select that is already waiting cannot
+reach its half while the root is still on it. mux16 does not load y.
 
 One sample period
 -----------------
 
-The events follow each other in this order, each figure being measured at every corner.
-
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 35 65
 
    * - Event
      - Rule
    * - selected half rises, y rises
-     - y rises a root stage after the half, the same for all 16 phases
+     - y follows the half through the root stage, the same for all 16 phases
    * - Q settles
      - at least 60 ps before y falls, rising or falling
    * - S rises, th holds
@@ -35,20 +56,20 @@ The events follow each other in this order, each figure being measured at every 
      - rootsel loads ROOT, and the root switches at least 60 ps from both edges of the
        window in which both halves are low
    * - y rises from the other half, load falls
-     - S falls and CKL rises, each half's staged select enters its half
+     - S falls and CKL rises, and each half's staged select enters its half
    * - CKL + 1.0 ns at most
      - ROOT and the next select of each half reach rootsel and mux16
    * - next load that returns the root to the idle half
      - the select has settled through that half at least 60 ps earlier
 
-The halves stay high for at least 45 % of the 1 ns clock period, so that Q has time to
-settle and the window stays long.
+The halves must stay high for at least 45 % of the 1 ns clock period, so that Q has time
+to settle and the window stays long.
 
 Figures
 -------
 
-The steps testbench prints the figures below, each the worst over the 16 steps after
-12.5 ns.
+The steps testbench prints the figures below after its 16 steps. Each is the worst over
+the sample periods after 12.5 ns.
 
 .. list-table::
    :header-rows: 1
@@ -57,14 +78,14 @@ The steps testbench prints the figures below, each the worst over the 16 steps a
    * - Figure
      - Definition
    * - ``half_to_q_ps``
-     - greatest time from the selected half's rise to Q's rise at mid-supply
+     - greatest time from the selected half's rise to Q's rise, both at mid-supply
    * - ``half_to_s_ps``
-     - greatest time from the selected half's rise to S's rise at mid-supply
+     - greatest time from the selected half's rise to S's rise, both at mid-supply
    * - ``half_high_pct``
      - least high time of the selected half, in percent of the 1 ns clock period
    * - ``q_margin_ps``
-     - least time from Q passing 90 % (rising) or 10 % (falling) of the supply to the fall
-       of the y pulse that toggled it
+     - least time from Q passing 90 % (rising) or 10 % (falling) of the supply to the
+       fall of the y pulse that toggled it
    * - ``root_delay_ps``
      - greatest time from y's fall to the root switch
    * - ``root_after_open_ps``
@@ -74,75 +95,93 @@ The steps testbench prints the figures below, each the worst over the 16 steps a
    * - ``root_margin_ps``
      - the lesser of the two above (row root_window)
    * - ``select_margin_ps``
-     - least time from a staged select settling through its half to the load that
-       returns the root to that half. The select has settled when the last of the
-       half's three select lines has crossed mid-supply, plus the half's delay from its
-       selected phase to its output, measured at the half's next rise.
+     - least time from a staged select settling through its half to the rise of the
+       load that returns the root to that half. The select has settled when the last of
+       the half's three registered select lines has crossed mid-supply, plus the half's
+       delay from its selected phase to its output, measured at the half's next rise.
+       This bounds a change at any level, because a select enters the tree at the same
+       gates as the data.
    * - ``worst_step_error_ps``
-     - largest distance of a step from 62.5 ps
+     - largest distance of one of the 16 steps from 62.5 ps
 
 Timing per corner
 -----------------
 
-Each row comes from one run of the steps testbench on the schematic, with
-``signoff sim signoff/casweep.toml steps --corner CORNER --samples 0``. The last two
-columns belong to the calibration testbench.
+Each row comes from the nominal run of the steps testbench on the schematic at the named
+corner. The typ and fast_cold rows come from::
+
+    signoff sim signoff/casweep.toml steps --corner CORNER --samples 0
+
+and the slow_hot and slow_cold rows from the nominal run of the mismatch set::
+
+    signoff sim signoff/casweep.toml steps --corner CORNER --samples 8 -j 1
+
+All times are in picoseconds. The last two columns belong to the calibration testbench.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Half to Q (ps)
-     - Half to S (ps)
+     - Half to Q
+     - Half to S
      - Half high (%)
-     - Q settled before y falls (ps)
-     - y fall to root switch (ps)
-     - Root after window opens (ps)
-     - Root before window closes (ps)
-     - Select settled before next load (ps)
-     - Strobe to DEC (ps)
-     - DEC to its capturing edge (ps)
+     - Q settled before y falls
+     - y fall to root switch
+     - Root after window opens
+     - Root before window closes
+     - Select settled before next load
+     - Strobe to DEC
+     - DEC to its capturing edge
    * - typ
-     -
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - 300
+     - 405
+     - 50.8
+     - 237
+     - 150
+     - 144
+     - 238
+     - 726
      -
      -
    * - slow_hot
-     -
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - 469
+     - 634
+     - 48.7
+     - 74
+     - 231
+     - 318
+     - 125
+     - 271
      -
      -
    * - slow_cold
-     -
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - 477
+     - 644
+     - 54.4
+     - 103
+     - 234
+     - 258
+     - 67
+     - 454
      -
      -
    * - fast_cold
+     - 201
+     - 272
+     - 50.9
+     - 326
+     - 100
+     - 83
+     - 321
+     - 973
      -
      -
-     -
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+
+At slow_cold the halves are high for 54 % of the period because the phases from pi_core
+are high for 56 % there, which leaves the root its smallest margin to the window's close.
+At fast_cold the root's smallest margin is to the window's opening, 83 ps after the later
+half falls.
+
+With mismatch, the eight samples of each slow corner gave a least root margin of 97 ps at
+slow_hot but 13 ps at slow_cold, and a least Q margin of 39 ps at slow_hot and 38 ps at
+slow_cold, so neither margin yet holds its 60 ps in mismatch.
