@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all norings setup test pytest signoff locate clean rings layout
+.PHONY: all norings setup test pytest signoff locate clean rings crossed layout
 
 all: rtl norings layout
 
@@ -69,3 +69,10 @@ rings: norings
 	} > build/rings/steps.txt
 	@echo "rings: wrote build/rings/steps.txt"
 	@cat build/rings/steps.txt
+
+# each block's shortest bench at the crossed corners, outside CI
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold
+crossed: all
+	@mkdir -p build
+	signoff sim benches/crossed.toml pi_phases steps hold trim cal --corner $(CROSSED_CORNERS) \
+	  --samples 0 -j 4 --out build/crossed | tee build/crossed.log

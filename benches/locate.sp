@@ -5,6 +5,7 @@
 .include benches/ctrl.inc
 .include benches/ctrl_logic.inc
 .include benches/stimulus.inc
+.include benches/core_ic.inc
 
 * supplies, the IP apart from the chip-side drivers
 vdd vdd 0 pwl(0 0 2n {vdd})
@@ -16,16 +17,20 @@ xclk ck0 ck90 ck180 ck270 aux vss clock4
 xrst rst_n aux vss reset_release
 xsw sw tick sweep aux vss edge_mover
 vvth vthsrc 0 0.6
-rvth vthsrc vth 1k
+rvth vthsrc vth 200
 
 xdut ck0 ck90 ck180 ck270 sw vth rst_n sweep done cal_sat edge0 edge1 edge2 edge3 edge4
 + found tick dec vdd vss casweep
 
 .control
 set num_threads=1
-option method=gear
+option method=gear klu
+* relax the truncation tolerance
+* ngspice lowers trtol to 1 in any deck with XSPICE devices. This bench reads only logic
+* outputs or an average, so the tolerance that the cal bench uses serves here too.
+set xtrtol=5
 save done tick edge0 edge1 edge2 edge3 edge4 found
-tran 5p 216n 0 10p
+tran 5p 228n 0 10p
 wrdata locate.txt v(done) v(tick) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(found)
 .endc
 .end

@@ -5,6 +5,7 @@
 .include benches/ctrl.inc
 .include benches/ctrl_logic.inc
 .include benches/stimulus.inc
+.include benches/core_ic.inc
 
 * supplies, the IP apart from the chip-side drivers
 vdd vdd 0 pwl(0 0 2n {vdd})
@@ -16,16 +17,20 @@ xclk ck0 ck90 ck180 ck270 aux vss clock4
 xrst rst_n aux vss reset_release
 xsw sw sweep aux vss edge_fixed
 vvth vthsrc 0 0.6
-rvth vthsrc vth 1k
+rvth vthsrc vth 200
 
 xdut ck0 ck90 ck180 ck270 sw vth rst_n sweep done cal_sat edge0 edge1 edge2 edge3 edge4
 + found tick dec vdd vss casweep
 
 .control
 set num_threads=1
-option method=gear
+option method=gear klu
+* relax the truncation tolerance
+* ngspice lowers trtol to 1 in any deck with XSPICE devices. This bench reads only logic
+* outputs or an average, so the tolerance that the cal bench uses serves here too.
+set xtrtol=5
 save tick vdd vdd#branch
-tran 5p 200n 0 10p
+tran 5p 206n 0 10p
 wrdata power.txt v(tick) v(vdd) i(vdd)
 .endc
 .end

@@ -3,6 +3,7 @@
 .include spice/wires.sp
 .include benches/clocks.inc
 .include benches/steps_driver.inc
+.include benches/core_ic.inc
 
 .subckt steps_top ck0 ck90 ck180 ck270 sw vth dec ckl vdd vss
 xcore ck0 ck90 ck180 ck270 sw vth vss vss vss vss vss vdd root_d sele0 sele1 sele2 selo0 selo1 selo2 dec ckl vdd vss casweep_core
@@ -25,7 +26,7 @@ xdut ck0 ck90 ck180 ck270 sw vth dec ckl vdd vss steps_top
 
 .control
 set num_threads=1
-option method=gear
+option method=gear klu
 
 * save the clocks, the halves, their registered selects and the phases
 save xdut.xcore.s xdut.xcore.root xdut.xcore.xmux.ye xdut.xcore.xmux.yo xdut.xcore.y xdut.xcore.q xdut.xcore.load xdut.xcore.xmux.le0 xdut.xcore.xmux.le1 xdut.xcore.xmux.le2 xdut.xcore.xmux.lo0 xdut.xcore.xmux.lo1 xdut.xcore.xmux.lo2 xdut.xcore.ph0 xdut.xcore.ph1 xdut.xcore.ph2 xdut.xcore.ph3 xdut.xcore.ph4 xdut.xcore.ph5 xdut.xcore.ph6 xdut.xcore.ph7 xdut.xcore.ph8 xdut.xcore.ph9 xdut.xcore.ph10 xdut.xcore.ph11 xdut.xcore.ph12 xdut.xcore.ph13 xdut.xcore.ph14 xdut.xcore.ph15

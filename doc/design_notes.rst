@@ -41,8 +41,9 @@ which gave a least window margin of 235 ps at typical (steps bench, typ).
 At slow_cold the steps bench still loses an edge on 2 of every 4 steps. S rises about
 520 ps after y there, later than y falls, because y is high for only about 340 ps. The
 root selector is then clocked by the late S instead of the falling y, and the root switches
-after the new phase has risen. Both causes are open: the phase duty cycle at the slow
-corner, and the delay from y to S through the divider and its 50 fF load.
+after the new phase has risen. Both causes, the phase duty cycle at the slow corner and
+the delay from y to S through the divider and its 50 fF load, are mended as described
+under "Sample clock at the slow corners".
 
 Phase interpolator
 ------------------
@@ -83,8 +84,8 @@ Track-and-hold
   by about 30 mV behind the 1 kohm of the testbench (cal bench, typ). Both comparator
   inputs see the sag, so calibration still sees only the comparator and switch offsets,
   but VTH takes about 50 ns after DONE to recover. The cal bench measures the residual
-  only after that recovery. This is open: the sag is 100 times the disturbance that the
-  design review expected.
+  only after that recovery. The sag is 100 times the disturbance that the design review
+  expected. "Decision capture and calibration" gives the source resistance that now holds.
 
 Comparator
 ----------
@@ -107,9 +108,9 @@ Comparator
 - At ss, -40 C and 1.08 V the thresholds add to more than the supply, so the latch
   regenerates in weak inversion, about 83 ps per e-fold against 30 ps at typical. DEC
   then arrives 530 to 730 ps after the strobe, while the strobe leads the logic clock by
-  only about 515 ps. This is open: the strobe cannot come much earlier, because the
-  switch opens 200 ps after S there, and a later logic clock eats the window in which
-  the half selects must settle.
+  only about 515 ps. The strobe cannot come much earlier, because the switch opens 200 ps
+  after S there, so DEC is now captured on the falling CKL ("Decision capture and
+  calibration").
 
 Logic
 -----
@@ -142,3 +143,111 @@ Testbenches
   just before the second TICK. The run now lasts 200 ns.
 - A steps run that lost a multiplexer edge fitted fewer than 16 steps and gave no figure.
   The steps that fit are now judged, each lost edge as a step near 1000 ps.
+
+Sample clock at the slow corners
+--------------------------------
+
+- The load clock of the root selector was (y low and S high), and S came 740 to 840 ps
+  after the selected half at slow_hot, so the root switched after the other half had risen
+  again and every second step lost an edge. The root selector now loads on the falling y,
+  qualified by the divider node Q, which sampclk gives out lightly loaded. S is never the
+  qualifier.
+- The halves and y were high for only a third of the period. The output NAND of each 2:1
+  stage fell through two parallel stacks faster than its single PMOS rose, and the first
+  NAND's stack was narrow, so each stage lost about 70 ps of high time at slow_hot and the
+  root stage a further 130 ps. The first NAND's NMOS is now 1.5 um, the output NAND's PMOS
+  2.0 um, and the root stage is wider with a stronger inverter for the root's complement.
+  The halves are high for 48.7 to 54.4 % of the period (steps bench, four corners).
+- The first select register in mux16 was clocked by y through a stacked 1.2/0.6 um clocked
+  inverter and an inverter, which took about 500 ps into four NAND gates at slow_hot, so
+  the select settled one period late. The slave is now open while the load pulse is low,
+  two clocked inverters drive both select lines at once, and the masters open two buffer
+  stages after the slaves close.
+- From the falling y to the root switch took 560 ps at slow_hot. The output stage of the
+  root selector now drives the root directly, its PMOS clock comes from a NAND of y's
+  complement and Q in parallel with the load gate, and its master is clocked from a
+  delayed copy of the load pulse. The delay is now 231 ps at slow_hot.
+- One mismatch sample at slow_cold never started: with y not yet toggling, Q sat at
+  mid-supply, the root keeper's clock came from Q, so the root floated and y never started.
+  The keeper is now clocked from the load pulse and its complement.
+
+Decision capture and calibration
+--------------------------------
+
+- DEC settled after the rising CKL that read it at slow_hot, so calibration ended one
+  code low and left -5.23 mV (cal bench, slow_hot, with the earlier logic). DEC is now
+  captured on the falling CKL and each trim bit skips the read after its trial code is set,
+  which leaves -1.83 mV there.
+- The half-step capacitor was worth only 0.31 of a trim step, because the switch node's
+  own capacitance weighs more against a chain of ten units, so the search rounded down
+  instead of to the nearest code. Eight slightly larger units now give 0.48 to 0.49 of a
+  step (decision bench, typ and slow_hot).
+- The trim bench read DEC at the rising CKL, which at slow_cold caught unsettled decisions
+  and moved the code 16 trip point by about 20 mV. It now reads at the falling CKL.
+- The SW switch idles through calibration, so its first sample after DONE only settles the
+  bootstrap. It is left out of the residual, as the first samples after power-up are.
+- Calibration draws about 37 uA from VTH, and through 1 kohm the pin sagged about 30 mV
+  and took 50 ns to recover. No clean way to draw less was found. The VTH source must have
+  200 ohm or less, which leaves the pin 6 to 8 mV low at DONE and within 0.5 mV of its
+  source 6 to 8 ns later. The cal bench drives VTH through 200 ohm with no recovery wait.
+
+Operating point and run time
+----------------------------
+
+- Every bench's operating point fell back to ngspice's transient solution. The nodes
+  between the series MIM capacitors of the trim banks have no DC path, on silicon as in
+  the netlist, so the matrix is singular. Each bench now starts them at 0 V with .ic, as
+  the unpowered chip leaves them.
+- With VTH behind a source resistance, Newton settled the boosted nodes of th on a false
+  point, with a bottom plate at -0.94 V that pulled VTH down to 0.19 V. Those nodes also
+  start at 0 V through .ic. The circuit is unchanged.
+- ngspice lowers trtol to 1 in any deck with XSPICE devices, which nearly tripled the time
+  points of the cal bench. `set xtrtol=5` there moved its offsets by less than 0.02 mV.
+  The steps bench keeps trtol at 1, because every faster setting tried moved a step by
+  more than 0.5 ps (1.3 ps at trtol 7, 2.6 ps with a 20 ps step limit).
+
+Phase interpolator centring
+---------------------------
+
+- A mixed stage 1 phase rises when the leading half's PMOS overcomes the lagging half's
+  NMOS, and the ratio of the two drifts with process and supply. The offset of the mixed
+  phases ran from +19 ps at fast_cold to -10 ps at slow_cold, and scaling both halves
+  only shifted every corner alike. The leading half's PMOS is now wider, the lagging
+  half's NMOS narrower, and the stage 1 ring weaker (about 4.3 kohm). The stage 2 mixing
+  NMOS is narrower and its halves fed by a mixed phase are 8 % wider. pi_core's worst step
+  error is now 5.1 ps (typ), 2.8 (slow_hot), 7.6 (slow_cold) and 7.5 (fast_cold), on the
+  schematic (pi_phases bench).
+- Raising the P to N ratio of both mixing halves narrowed the spread, but it moved the
+  level of the mixed phases, their duty cycle reached 65 to 93 % at the slow corners and
+  edges were lost. Only the devices that fight on the rising edge are now sized apart.
+- With a 12 um input resistor the stage 1 outputs swung only 0.2 to 0.95 V at slow_cold,
+  and settling took 10 ns. An 8 um resistor gives full swing, and the steps settle within
+  6 ns.
+
+pi_core layout
+--------------
+
+- Eight full-width Metal3 tracks at 0.5 um pitch coupled neighbouring stage 1 outputs by
+  22 to 26 fF, which gave steps of 39 to 88 ps at slow_cold. The tracks now run at 3 um
+  pitch with grounded shields between them.
+- Two clock inputs lay between two neighbours and two on the outside, and the uneven
+  coupling showed as a step pattern with a period of eight. Shields and open stubs now
+  even out the clock loads.
+- mid0 and mid8 feed both rows and carried 26 fF against 17 fF on the other stage 1
+  outputs, which gave 77 ps steps across the fold. Open stubs now even out every stage 1
+  output's load to 23.1 to 25.4 fF.
+- The leftmost shield ended beyond the rails and floated, coupling 2 to 6 fF to each
+  output, until the rails were extended to it.
+- The first DRC runs found Metal2 notches at wire ends, strap vias too close together,
+  stacked-via pads below minimum area and shapes off the 5 nm grid. Wires now extend by
+  half their width at each end, and every shape is snapped to the grid.
+- Extraction moves the stage 1 mixed phases about 7 ps earlier at slow_cold, so steps 3,
+  7, 11 and 15 reach 70 to 73 ps there, against 70.1 ps on the schematic.
+
+Crossed corners
+---------------
+
+- At ss with bcs capacitors at -40 C and 1.08 V, and at ss at -40 C and 1.32 V, the trim
+  step at the track-and-hold input fell to 1.73 and 1.77 mV, under the 1.8 mV that keeps
+  the trim range over 28 mV (trim bench, make crossed). Every capacitor of the trim,
+  reference and half-step chains is now 12 % longer, which keeps their ratios.
