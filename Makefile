@@ -42,14 +42,14 @@ locate: setup all
 clean:
 	rm -rf build spec
 
-# pi_core's steps with and without its rings at every corner
+# pi_core's steps with and without its rings at every corner, both from the schematic
 RING_CORNERS := typ slow_hot slow_cold fast_cold
 rings: norings
 	@mkdir -p build/rings
 	@set -e; for bench in pi_phases pi_norings; do \
 	  for corner in $(RING_CORNERS); do \
 	    echo "rings: $$bench at $$corner"; \
-	    signoff sim signoff/casweep.toml $$bench --corner $$corner --out build/rings/$$bench.$$corner \
+	    signoff sim signoff/casweep.toml $$bench --corner $$corner --schematic --out build/rings/$$bench.$$corner \
 	      > build/rings/$$bench.$$corner.log; \
 	  done; \
 	done

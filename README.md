@@ -29,10 +29,10 @@ whether the sample lies above the threshold pin VTH. The calibration and sweep l
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | CK0, CK90, CK180, CK270 | input | 1 GHz four-phase clock, rail to rail |
 | SW | analog input | attenuated switch node, 0.2 to 1.0 V, from 50 ohm |
-| VTH | analog input | 0.6 V threshold, decoupled inside the IP by 11.6 pF of MIM (vthcap) |
+| VTH | analog input | 0.6 V threshold from a source of 200 ohm or less, decoupled inside the IP by 11.6 pF of MIM (vthcap) |
 | RST_N | input | asynchronous reset, low active; its release starts calibration |
 | SWEEP | input | while high after calibration, the edge search runs; when it falls the phase is kept and the next sweep starts from it |
-| DONE | output | calibration finished, 22 strobes after reset release |
+| DONE | output | calibration finished, at most 27 strobes after reset release (26 in the cal bench) |
 | CAL_SAT | output | calibration ended on code 0 or 31 |
 | EDGE[4:0] | output | position of the last located rising edge, in 62.5 ps steps |
 | FOUND | output | the last completed sweep saw a rising crossing |
@@ -42,84 +42,20 @@ whether the sample lies above the threshold pin VTH. The calibration and sweep l
 Only differences of EDGE are meaningful, taken modulo 32 as ((E2 - E1 + 16) mod 32 - 16)
 steps, because the origin is set by the divider's state. A reset returns the phase to
 position 0 and can move that origin, so EDGE values from before and after a reset must not
-be compared. VTH takes about 50 ns after DONE to recover from the current that calibration
-draws through a 1 kohm source.
+be compared.
 
-## Results
+Calibration draws about 37 uA from VTH through the switch that samples it. Through 200 ohm
+the pin stands 6 to 8 mV low at DONE and is back within 0.5 mV of its source 6 to 8 ns
+later, which the trimmed offset tolerates (cal bench, every corner). A source of higher
+resistance leaves the pin low for longer after DONE, and the calibration residual is then
+not guaranteed.
 
-The table is signoff's `spec/table.md` from `bash .ci/run` in a fresh clone of commit
-69dcca9, whose verdict was SIGNOFF OPEN: every row that is missed or not measured is
-listed in `signoff/pending` with its reason. Every figure comes from schematics, because
-no block is drawn yet. The model, the flow and the logic's bench around the model are not
-built yet, so their rows are not measured.
+The logic captures DEC on the falling CKL, which comes with the next sample, because at
+ss, -40 C and 1.08 V the comparator resolves 0.9 to 1.0 ns after its strobe. Each trim bit
+therefore skips the read that still belongs to the previous trial code, and then takes a
+majority of three. `doc/timing.rst` gives the sample period's timing at each corner.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| smallest of the 16 sampling-instant steps | at least 47.5 | 20.375 | ps | slow_hot | 20.375 | 56.467 | missed on the schematic |
-| largest of the 16 sampling-instant steps | at most 77.5 | 1089 | ps | slow_hot | 71.289 | 1089 | missed on the schematic |
-| share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps | at least 0.95 |  |  |  |  |  | not measured |
-| smallest step, stretch goal of 62.5 - 8 ps | at least 54.5 | 20.375 | ps | slow_hot | 20.375 | 56.467 | missed on the schematic (stretch) |
-| largest step, stretch goal of 62.5 + 8 ps | at most 70.5 | 1089 | ps | slow_hot | 71.289 | 1089 | missed on the schematic (stretch) |
-| comparator strobes from reset release to the done flag | at most 64 | 22 | strobes | typ sample 1 | 22 | 22 | met on the schematic |
-| offset left at the track-and-hold input after calibration | at least -4, at most 4 | -2.188 | mV | typ sample 1 | -2.188 | 0.28195 | met on the schematic |
-| offset at the track-and-hold input before trim, printed only | no limit | -13.088 | mV | typ sample 1 | -22.093 | -4.0964 | measured on the schematic (stretch) |
-| located shift of an edge moved 250 ps later, typical | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
-| located shift of an edge moved 250 ps later | at least 187.5, at most 312.5 |  | ps |  |  |  | not measured |
-| held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V | at most 6 | 2.4408 | mV | fast_cold | 1.8237 | 2.4408 | met on the schematic |
-| held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V | at least -6 | -2.6696 | mV | slow_cold | -2.6696 | -1.8373 | met on the schematic |
-| total power | at most 8 |  | mW |  |  |  | not measured |
-| largest model error on the 16 sampling instants, slow ramp | at most 10 |  | ps |  |  |  | not measured |
-| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
-| violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| on-chip variation derate applied to the slack below | at least 5 |  | % |  |  |  | not measured |
-| setup slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| largest voltage across any terminal pair in th, gate to bulk under inversion excepted | at most 1.65 | 1.5595 | V | fast_cold | 1.332 | 1.5595 | met on the schematic |
-| decision valid ahead of the logic clock | at least 150 | -486.44 | ps | slow_hot | -486.44 | 493.16 | missed on the schematic |
-| root switch inside the window where both halves are low, least margin to its edges | at least 60 | -1000 | ps | slow_hot | -1000 | 234.97 | missed on the schematic |
-| trim step at the track-and-hold input | at least 1.8, at most 6 | 2.1824 | mV | slow_cold | 2.1824 | 3.5434 | met on the schematic |
-
-The analog part draws 4.8 mW at typical during a sweep (power bench, same run); the
-logic's share is not estimated yet. `doc/locate_typ.png`, written by `python3 -m casweep.plots` from that run's locate
-bench at typical, shows the two EDGE readings, 9 and then 13, 250 ps apart.
-
-![Located edge at typical](doc/locate_typ.png)
-
-The phase interpolator's resistor rings are what sets casweep apart. The table gives the
-16 phase steps of pi_core alone, loaded by multiplexer gates, with its rings and with a
-copy from which `benches/make_norings.sh` removes them. Each figure comes from
-`signoff sim signoff/casweep.toml pi_phases` (or `pi_norings`) `--corner CORNER` at
-commit 007ed6f.
-
-| Corner | Steps with rings (ps) | Worst error | Steps without rings (ps) | Worst error |
-|---|---|---|---|---|
-| typ | 53.3 to 71.8 | 9.3 | 41.8 to 86.2 | 23.7 |
-| slow_cold | 58.0 to 73.1 | 10.6 | 36.9 to 77.2 | 25.6 |
-| slow_hot | 55.7 to 67.3 | 6.8 | 53.4 to 77.4 | 14.9 |
-| fast_cold | 52.6 to 73.0 | 10.5 | 42.8 to 83.9 | 21.4 |
-
-The rings cut the worst step error by a factor of 2 to 2.5 at every corner, for 1.2 mW
-at typical.
-
-### CPU time per run
-
-Each figure is the time of one `signoff sim signoff/casweep.toml BENCH --corner typ` run
-on one core during this work. A whole `signoff run` takes about 45 minutes on 8 cores,
-over the 30 minutes aimed at, because the 80 mismatch runs of the steps testbench take
-most of it.
-
-| Bench | Simulated | CPU per run |
-|---|---|---|
-| steps | 48 ns, 600 transistors and the steps driver | 210 s |
-| hold | 35 ns | 26 s |
-| cal | 200 ns, front end and logic | 170 s |
-| locate | 216 ns, whole circuit and logic | 720 s |
-| power | 200 ns, whole circuit and logic | 700 s |
-| trim | 22 runs of about 10 ns | 150 s |
-| logic | Icarus reset test and sequence check | 1 s |
+@@RESULTS@@
 
 ## Getting started
 
@@ -139,18 +75,26 @@ The tests, which install what is missing and then run `make test` (unit tests, t
 
     bash .ci/run
 
-Other targets: `make rtl` builds the logic's co-simulation images, `make reset-test` runs
-the logic's Icarus reset test and sequence check.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make rtl` | builds the logic's co-simulation images |
+| `make layout` | draws pi_core (`layout/pi_core.py`) into `build/layout/pi_core.gds` and `doc/pi_core_layout.png` |
+| `make reset-test` | runs the logic's Icarus reset test and sequence check |
+| `make rings` | pi_core's steps with and without its resistor rings at the four corners, in `build/rings/steps.txt` |
+| `make crossed` | the shortest bench of each block at the crossed corners of `benches/crossed.toml`, in `build/crossed.log` |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file, the top level casweep.sp, estimated wire loads in wires.sp |
+| layout/ | pi_core's layout generator |
 | benches/ | ngspice testbenches, their stimulus and the logic's co-simulation wrapper |
 | rtl/ | casweep_ctrl and its submodules, co-simulation wrappers |
 | tb/ | Icarus reset test and sequence check of the logic |
 | casweep/ | Python measurement code |
-| signoff/ | sign-off configuration, the specification's limits, the pending list |
-| doc/ | design review, design notes |
-| tests/ | unit tests and their cases |
+| signoff/ | sign-off configurations (casweep.toml for the whole design, pi_core.toml for the drawn interpolator), the specification's limits, the pending list |
+| doc/ | design review, design notes, sample-period timing, crossed corners, plots |
+| tests/ | unit tests and their cases, planted faults in tests/faults/ |
