@@ -167,6 +167,13 @@ Sample clock at the slow corners
   root selector now drives the root directly, its PMOS clock comes from a NAND of y's
   complement and Q in parallel with the load gate, and its master is clocked from a
   delayed copy of the load pulse. The delay is now 231 ps at slow_hot.
+- With pi_core drawn and extracted, its phases are high for about 57 % of the period at
+  slow_cold, so the window in which both halves are low closes early there, and the root,
+  whose rising edge took 235 ps from the falling y against 179 ps for its falling edge,
+  switched only 33 ps before the window closed (steps bench, slow_cold). Making the rising
+  edge as fast as the falling one moved the root too early at fast_cold (60 ps after the
+  window opened). gb's inverter and the output stage are now sized between the two, which
+  leaves 74 ps at slow_cold and 63 ps at fast_cold.
 - One mismatch sample at slow_cold never started: with y not yet toggling, Q sat at
   mid-supply, the root keeper's clock came from Q, so the root floated and y never started.
   The keeper is now clocked from the load pulse and its complement.

@@ -231,5 +231,8 @@ read once more. Entries 17 to 22 below are its findings.
      - During calibration about 30 uA flowed out of VTH into the VTH switch's bootstrap,
        which sagged VTH about 30 mV behind 1 kohm and recovered about 50 ns after DONE.
      - minor
-     - See the VTH pin in the README for the source resistance that calibration allows.
-     - cal bench, driven through that resistance with no recovery wait
+     - No clean way was found to draw less. The VTH source must have 200 ohm or less, at
+       which the pin is back within 0.5 mV of its source 6 to 8 ns after DONE, and the
+       README states it at the pin.
+     - cal bench, driven through 200 ohm with no recovery wait, at every corner over 8
+       samples; locate and power benches drive VTH through 200 ohm too
