@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all norings setup test pytest signoff locate clean rings crossed layout
+.PHONY: all norings setup test pytest signoff locate clean rings crossed comparator layout
 
 all: rtl norings layout
 
@@ -76,3 +76,9 @@ crossed: all
 	@mkdir -p build
 	signoff sim benches/crossed.toml pi_phases steps hold trim cal --corner $(CROSSED_CORNERS) \
 	  --samples 0 -j 4 --out build/crossed | tee build/crossed.log
+
+# the comparator's kickback and decision time, which no row judges
+comparator: all
+	@mkdir -p build
+	signoff sim signoff/casweep.toml kick dec --corner typ,slow_cold,fast_cold -j 2 \
+	  --out build/comparator | tee build/comparator.log
