@@ -207,7 +207,9 @@ Operating point and run time
   the unpowered chip leaves them.
 - With VTH behind a source resistance, Newton settled the boosted nodes of th on a false
   point, with a bottom plate at -0.94 V that pulled VTH down to 0.19 V. Those nodes also
-  start at 0 V through .ic. The circuit is unchanged.
+  start at 0 V through .ic. The circuit is unchanged. The hold testbench alone still
+  converges only through the transient fallback in the whole CI run at commit e1aefcb,
+  which is not yet explained.
 - ngspice lowers trtol to 1 in any deck with XSPICE devices, which nearly tripled the time
   points of the cal bench. `set xtrtol=5` there moved its offsets by less than 0.02 mV.
   The steps bench keeps trtol at 1, because every faster setting tried moved a step by
@@ -258,3 +260,18 @@ Crossed corners
   step at the track-and-hold input fell to 1.73 and 1.77 mV, under the 1.8 mV that keeps
   the trim range over 28 mV (trim bench, make crossed). Every capacitor of the trim,
   reference and half-step chains is now 12 % longer, which keeps their ratios.
+
+Mismatch yield of the steps
+---------------------------
+
+- First attempt with the reworked sampling path: of the 40 fixed-seed samples at each
+  slow corner, 37 kept all 16 steps within 62.5 +/- 25 ps at slow_hot (worst 28.7 ps off)
+  and 35 at slow_cold (worst 62.8 ps off), where the specification asks for at least 38
+  (whole CI run). The systematic error of up to 10 ps at slow_cold (extracted pi_core, steps 3, 7, 11 and 15) leaves
+  about 15 ps for the random error, and pi_core's worst step alone has 4.0 to 4.4 ps of
+  sigma at the slow corners (pi_phases bench, 20 samples), against the 3.5 ps planned,
+  before mux16's. At slow_cold the root also lands under 60 ps from the window's close in
+  18 of the 40 samples (35 ps at the least), because the extracted pi_core's phases are
+  high for 57 % of the period there. This is open. Larger stage 1 and stage 2 devices in
+  pi_core, a smaller slow_cold pattern and a shorter high time at slow_cold are the next
+  steps.

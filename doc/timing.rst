@@ -107,16 +107,9 @@ the sample periods after 12.5 ns.
 Timing per corner
 -----------------
 
-Each row comes from the nominal run of the steps testbench on the schematic at the named
-corner. The typ and fast_cold rows come from::
-
-    signoff sim signoff/casweep.toml steps --corner CORNER --samples 0
-
-and the slow_hot and slow_cold rows from the nominal run of the mismatch set::
-
-    signoff sim signoff/casweep.toml steps --corner CORNER --samples 8 -j 1
-
-All times are in picoseconds. The last two columns belong to the calibration testbench.
+Each row comes from the nominal runs of the steps and cal testbenches in
+`bash .ci/run` on a clean clone of commit e1aefcb, with pi_core extracted from its
+layout and every other block from its schematic. All times are in picoseconds.
 
 .. list-table::
    :header-rows: 1
@@ -133,55 +126,59 @@ All times are in picoseconds. The last two columns belong to the calibration tes
      - Strobe to DEC
      - DEC to its capturing edge
    * - typ
-     - 300
-     - 405
-     - 50.8
-     - 237
-     - 150
-     - 144
-     - 238
-     - 726
-     -
-     -
+     - 302
+     - 407
+     - 51.9
+     - 246
+     - 123
+     - 146
+     - 250
+     - 747
+     - 423
+     - 1338
    * - slow_hot
-     - 469
-     - 634
-     - 48.7
-     - 74
-     - 231
-     - 318
-     - 125
-     - 271
-     -
-     -
-   * - slow_cold
-     - 477
-     - 644
-     - 54.4
-     - 103
-     - 234
-     - 258
-     - 67
-     - 454
-     -
-     -
-   * - fast_cold
-     - 201
-     - 272
+     - 474
+     - 638
      - 50.9
-     - 326
-     - 100
+     - 95
+     - 191
+     - 324
+     - 137
+     - 300
+     - 708
+     - 915
+   * - slow_cold
+     - 482
+     - 648
+     - 56.8
+     - 119
+     - 193
+     - 262
+     - 74
+     - 485
+     - 935
+     - 700
+   * - fast_cold
+     - 204
+     - 275
+     - 50.9
+     - 324
      - 83
-     - 321
-     - 973
-     -
-     -
+     - 63
+     - 319
+     - 992
+     - 286
+     - 1552
 
-At slow_cold the halves are high for 54 % of the period because the phases from pi_core
-are high for 56 % there, which leaves the root its smallest margin to the window's close.
-At fast_cold the root's smallest margin is to the window's opening, 83 ps after the later
-half falls.
+At slow_cold the halves are high for 57 % of the period, because the extracted pi_core's
+phases are high for about as long there, which leaves the root its smallest margin to the
+window's close. At fast_cold the root comes earliest, 63 ps after the later half falls.
+The root selector's output stage is sized between the two.
 
-With mismatch, the eight samples of each slow corner gave a least root margin of 97 ps at
-slow_hot but 13 ps at slow_cold, and a least Q margin of 39 ps at slow_hot and 38 ps at
-slow_cold, so neither margin yet holds its 60 ps in mismatch.
+In mismatch the root margin does not yet hold its 60 ps everywhere. In the mismatch samples
+of the steps testbench of the same run, the least root margin was 93 ps at slow_hot and 35 ps at slow_cold.
+
+During calibration the comparator's inputs lie within a fraction of a trim step of each
+other, so it can resolve late. In the cal testbench's sample 6 at slow_cold of the same
+run, one decision settled 23 ps after the falling CKL that captured it. The row dec_setup
+judges the nominal runs only. The majority of three votes tolerates one such decision.

@@ -55,7 +55,142 @@ ss, -40 C and 1.08 V the comparator resolves 0.9 to 1.0 ns after its strobe. Eac
 therefore skips the read that still belongs to the previous trial code, and then takes a
 majority of three. `doc/timing.rst` gives the sample period's timing at each corner.
 
-@@RESULTS@@
+## Results
+
+The table is signoff's `spec/table.md` from `bash .ci/run` in a fresh clone of commit
+e1aefcb, whose verdict was SIGNOFF OPEN: every row that is missed or not measured is
+listed in `signoff/pending` with its reason. pi_core is drawn, and every testbench
+simulates its extracted netlist (capacitance only). Every other block is simulated from its
+schematic with estimated wire loads, which the table calls "on the schematic". The model,
+the flow and the logic's bench around the model are not built yet, so their rows are not
+measured.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| smallest of the 16 sampling-instant steps | at least 47.5 | 54.115 | ps | slow_cold | 54.115 | 58.422 | met on the schematic |
+| largest of the 16 sampling-instant steps | at most 77.5 | 72.495 | ps | slow_cold | 65.049 | 72.495 | met on the schematic |
+| share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps | at least 0.95 | 0.875 |  | slow_cold, mean of 40 samples | 0.875 | 0.925 | missed on the schematic |
+| smallest step, stretch goal of 62.5 - 8 ps | at least 54.5 | 54.115 | ps | slow_cold | 54.115 | 58.422 | missed on the schematic (stretch) |
+| largest step, stretch goal of 62.5 + 8 ps | at most 70.5 | 72.495 | ps | slow_cold | 65.049 | 72.495 | missed on the schematic (stretch) |
+| comparator strobes from reset release to the done flag | at most 64 | 26 | strobes | typ sample 1 | 26 | 26 | met on the schematic |
+| offset left at the track-and-hold input after calibration | at least -4, at most 4 | -2.8048 | mV | slow_hot sample 1 | -2.8048 | 0.83236 | met on the schematic |
+| offset at the track-and-hold input before trim, printed only | no limit | -18.527 | mV | typ sample 1 | -32.199 | 6.1224 | measured on the schematic (stretch) |
+| located shift of an edge moved 250 ps later, typical | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
+| located shift of an edge moved 250 ps later | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
+| held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V | at most 6 | 2.5204 | mV | fast_cold | 1.8717 | 2.5204 | met on the schematic |
+| held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V | at least -6 | -2.6468 | mV | slow_cold | -2.6468 | -1.9469 | met on the schematic |
+| total power | at most 8 |  | mW |  |  |  | not measured |
+| largest model error on the 16 sampling instants, slow ramp | at most 10 |  | ps |  |  |  | not measured |
+| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
+| violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| on-chip variation derate applied to the slack below | at least 5 |  | % |  |  |  | not measured |
+| setup slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
+| setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
+| largest voltage across any terminal pair in th, gate to bulk under inversion excepted | at most 1.65 | 1.5597 | V | fast_cold | 1.3317 | 1.5597 | met on the schematic |
+| decision valid ahead of the logic clock | at least 150 | 699.79 | ps | slow_cold | 699.79 | 1552.5 | met on the schematic |
+| root switch inside the window where both halves are low, least margin to its edges | at least 60 | 63.007 | ps | fast_cold | 63.007 | 145.9 | met on the schematic |
+| trim step at the track-and-hold input | at least 1.8, at most 6 | 2.2581 | mV | slow_cold | 2.2581 | 3.7903 | met on the schematic |
+
+The analog part draws 5.29 mW at typical during a sweep (power bench, same run); the
+logic's share is not estimated yet. `doc/locate_typ.png`, written by
+`python3 -m casweep.plots` from that run's locate bench at typical, shows the two EDGE
+readings, 28 and then 0, 250 ps apart.
+
+![Located edge at typical](doc/locate_typ.png)
+
+### Mismatch
+
+The steps testbench prints each sample's worst step error (its largest distance from
+62.5 ps) in its log. Over the 40 samples of the same run the worst step error ranged
+from 9.3 to 28.7 ps at slow_hot (37 of 40 within 25 ps) and from 11.2 to 62.8 ps at slow_cold (35 of 40 within 25 ps). The samples that miss hold the yield under its 0.95 bar, as `signoff/pending`
+states: pi_core's random step error (about 4 ps sigma for the worst step, pi_phases bench
+with 20 samples) and mux16's add to up to 10 ps of systematic error at slow_cold. At
+slow_cold the root also lands under 60 ps from the window's close in 18 of the 40 samples,
+because the extracted pi_core's phases are high for 57 % of the period there
+(`doc/timing.rst`).
+
+### pi_core, schematic and extracted
+
+pi_core is drawn by `layout/pi_core.py` (`make layout`), which also writes the picture
+below. Its configuration `signoff/pi_core.toml` reports zero DRC errors with the kit's
+KLayout deck, an LVS match and 10,871 um2, and holds pi_core's own 16 phase steps,
+loaded by multiplexer gates, within 62.5 +/- 15 ps at every corner. Both of its planted
+faults, a ring resistor landed on the wrong neighbour (caught by LVS) and a stage 2 mixer
+half fed from the wrong stage 1 phase (caught by the step row), are caught in the same run.
+
+| Corner | Schematic steps (ps) | Worst error | Extracted steps (ps) | Worst error |
+|---|---|---|---|---|
+| typ | 60.4 to 67.6 | 5.1 | 58.4 to 64.2 | 4.1 |
+| slow_hot | 59.7 to 65.1 | 2.8 | 57.8 to 67.3 | 4.8 |
+| slow_cold | 59.1 to 70.1 | 7.6 | 57.3 to 73.0 | 10.5 |
+| fast_cold | 54.8 to 66.2 | 7.7 | 56.2 to 68.7 | 6.3 |
+
+The schematic figures come from `make rings` at commit c0d16b5, the extracted ones from
+`signoff/pi_core.toml` in the CI run above.
+
+![pi_core layout](doc/pi_core_layout.png)
+
+### Resistor rings
+
+The phase interpolator's resistor rings are what sets casweep apart. The table gives the
+16 phase steps of pi_core alone on the schematic, loaded by multiplexer gates, with its
+rings and with a copy from which `benches/make_norings.sh` removes them. The figures come
+from `make rings` at commit c0d16b5.
+
+| Corner | Steps with rings (ps) | Worst error | Steps without rings (ps) | Worst error |
+|---|---|---|---|---|
+| typ | 60.4 to 67.6 | 5.1 | 52.4 to 77.5 | 15.0 |
+| slow_hot | 59.7 to 65.1 | 2.8 | 45.5 to 88.3 | 25.8 |
+| slow_cold | 59.1 to 70.1 | 7.6 | 33.8 to 111.0 | 48.5 |
+| fast_cold | 54.8 to 66.2 | 7.7 | 54.0 to 67.7 | 8.5 |
+
+The rings cut the worst step error by a factor of 3 to 9 at typ and the slow corners. At
+fast_cold the copy without rings is nearly as even, because the sizes were centred with
+the rings in place.
+
+### Comparator
+
+No row judges the comparator's kickback and decision time, so they come from
+`make comparator` (kick and dec testbenches, sa_latch with its SR latch on the schematic)
+on the circuit of commit e1aefcb. The kick is the change of HOLD at the decision and 300 ps later; the
+delay runs from the strobe to DEC at 0.5 mV and 10 mV of overdrive.
+
+| Corner | Kick at the decision (mV) | Kick 300 ps later (mV) | DEC after strobe, 0.5 mV (ps) | DEC after strobe, 10 mV (ps) |
+|---|---|---|---|---|
+| typ | 5.44 | -0.04 | 392 | 298 |
+| slow_cold | 1.66 | 0.75 | 731 | 531 |
+| fast_cold | 8.67 | -0.94 | 247 | 191 |
+
+### Crossed corners
+
+`doc/crossed_corners.rst` gives each block's shortest testbench at the crossings of
+process, supply, temperature and passives that the locked corners leave out (`make
+crossed`). Every row was met there after the trim step was widened.
+
+### CPU time
+
+The whole `bash .ci/run` above took 65 minutes on 8 cores and 26,775 CPU seconds. That is over the 14,000 CPU seconds aimed
+at, which would keep a two-core machine within CI's two hours, and `signoff/pending` lists
+it. The steps testbench is most of it: its 84 runs (four corners and 2 x 40 mismatch
+samples) each need about 200 s, because every looser solver setting tried (a 20 ps step
+limit, or a truncation tolerance of 2 or more) moved a step by more than 0.5 ps.
+
+| Bench | Simulated | CPU per run (s) | Runs in CI |
+|---|---|---|---|
+| steps | 48 ns, whole sampling path and the steps driver | 180 to 350 | 84 |
+| cal | 115 ns, front end and logic | 35 to 55 | 36 |
+| locate | 228 ns, whole circuit and logic | about 900 | 4 |
+| power | 206 ns, whole circuit and logic | about 780 | 1 |
+| hold | 35 ns | 26 to 47 | 4 |
+| trim | 22 runs of about 10 ns | 51 to 84 | 4 |
+| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 12 to 22 | 4, plus 4 for a fault |
+| logic | Icarus reset test and sequence check | 1 | 1 |
+
+Each figure is the CPU time of one `signoff sim` run of that bench measured with
+`/usr/bin/time` during this work, on a machine shared with other runs.
 
 ## Getting started
 
@@ -84,6 +219,7 @@ Other targets:
 | `make reset-test` | runs the logic's Icarus reset test and sequence check |
 | `make rings` | pi_core's steps with and without its resistor rings at the four corners, in `build/rings/steps.txt` |
 | `make crossed` | the shortest bench of each block at the crossed corners of `benches/crossed.toml`, in `build/crossed.log` |
+| `make comparator` | the comparator's kickback and decision time at three corners, in `build/comparator.log` |
 
 ## Repository
 
