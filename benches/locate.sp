@@ -25,12 +25,13 @@ xdut ck0 ck90 ck180 ck270 sw vth rst_n sweep done cal_sat edge0 edge1 edge2 edge
 .control
 set num_threads=1
 option method=gear klu
-* relax the truncation tolerance
+* relax the truncation tolerance and the step limit
 * ngspice lowers trtol to 1 in any deck with XSPICE devices. This bench reads only logic
-* outputs or an average, so the tolerance that the cal bench uses serves here too.
-set xtrtol=5
+* outputs or an average, and its default of 7 with a 20 ps limit moved neither EDGE reading at typ
+* against trtol 5 with a 10 ps limit, for about a fifth less CPU time.
+set xtrtol=7
 save done tick edge0 edge1 edge2 edge3 edge4 found
-tran 5p 228n 0 10p
+tran 5p 228n 0 20p
 wrdata locate.txt v(done) v(tick) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(found)
 .endc
 .end

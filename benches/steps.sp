@@ -11,12 +11,12 @@ xdrv ckl root_d sele0 sele1 sele2 selo0 selo1 selo2 vdd vss steps_driver
 .ends steps_top
 
 * supplies
-vdd vdd 0 pwl(0 0 2n {vdd})
-vaux aux 0 pwl(0 0 2n {vdd})
+vdd vdd 0 pwl(0 0 1n {vdd})
+vaux aux 0 pwl(0 0 1n {vdd})
 vss vss 0 0
 
 * clock, switch node and threshold
-xclk ck0 ck90 ck180 ck270 aux vss clock4
+xclk ck0 ck90 ck180 ck270 aux vss clock4 start=1.5n
 vsw swsrc 0 0.6
 rsw swsrc sw 50
 vvth vthsrc 0 0.6
@@ -26,14 +26,16 @@ xdut ck0 ck90 ck180 ck270 sw vth dec ckl vdd vss steps_top
 
 .control
 set num_threads=1
-option method=gear klu
+option method=trap klu
 
 * save the clocks, the halves, their registered selects and the phases
 save xdut.xcore.s xdut.xcore.root xdut.xcore.xmux.ye xdut.xcore.xmux.yo xdut.xcore.y xdut.xcore.q xdut.xcore.load xdut.xcore.xmux.le0 xdut.xcore.xmux.le1 xdut.xcore.xmux.le2 xdut.xcore.xmux.lo0 xdut.xcore.xmux.lo1 xdut.xcore.xmux.lo2 xdut.xcore.ph0 xdut.xcore.ph1 xdut.xcore.ph2 xdut.xcore.ph3 xdut.xcore.ph4 xdut.xcore.ph5 xdut.xcore.ph6 xdut.xcore.ph7 xdut.xcore.ph8 xdut.xcore.ph9 xdut.xcore.ph10 xdut.xcore.ph11 xdut.xcore.ph12 xdut.xcore.ph13 xdut.xcore.ph14 xdut.xcore.ph15
 
-* Keep the 10 ps step limit and ngspice's own trtol for XSPICE devices. A 20 ps limit, or
-* trtol 7, moved single steps by 1.3 to 8 ps at slow_cold against this setting.
-tran 5p 48n 0 10p
+* Take the trapezoidal rule at a 10 ps step limit. Against a run at a 5 ps limit, which a
+* gear run at 2 ps matched within 0.12 ps, it moved no step by more than 0.7 ps at
+* slow_cold, where gear at 10 ps moved them by up to 2.8 ps. At slow_cold the sampling clock
+* takes until about 10 ns to start, and the sweep's 17 edges then need 34 ns.
+tran 5p 46.5n 0 10p
 
 * write what steps_figures reads
 wrdata steps.txt v(xdut.xcore.s) v(xdut.xcore.root) v(xdut.xcore.xmux.ye) v(xdut.xcore.xmux.yo) v(xdut.xcore.y) v(xdut.xcore.q) v(xdut.xcore.load) v(xdut.xcore.xmux.le0) v(xdut.xcore.xmux.le1) v(xdut.xcore.xmux.le2) v(xdut.xcore.xmux.lo0) v(xdut.xcore.xmux.lo1) v(xdut.xcore.xmux.lo2) v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6) v(xdut.xcore.ph7) v(xdut.xcore.ph8) v(xdut.xcore.ph9) v(xdut.xcore.ph10) v(xdut.xcore.ph11) v(xdut.xcore.ph12) v(xdut.xcore.ph13) v(xdut.xcore.ph14) v(xdut.xcore.ph15)

@@ -4,9 +4,14 @@
 * load ckl as the clock tree root will, with a kit inverter of about 11 fF
 xin_ckl ckl_load ckl vdd vss sg13g2_inv_4
 
-* read ckl, and the supply as a power-on reset, at half the supply
+* pulse the power-on reset low at once
+* An input that starts low gives Icarus no falling edge, which left the selects unknown
+* (half the supply) and the multiplexer stalled until a clock edge came out of it.
+vpor power_good vss pwl(0 {vdd} 20p {vdd} 30p 0 1n 0 1.03n {vdd})
+
+* read ckl and the power-on reset at half the supply
 .model steps_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-ain [ckl vdd] [ckl_d power_good_d] steps_in
+ain [ckl power_good] [ckl_d power_good_d] steps_in
 
 * step the position on every ckl rise after reset, as casweep_ctrl does in a sweep
 * The root and the selects reach the bridge 1.0 ns after ckl rises, 100 ps of it in d_cosim, as in ctrl.

@@ -7,6 +7,7 @@ import numpy as np
 STEP_PS = 62.5
 PERIOD_PS = 2000.0
 POSITIONS = 32
+START_PS = 10.0
 
 
 class MeasureError(RuntimeError):
@@ -60,6 +61,23 @@ def steps_ps(edges, period_ps=PERIOD_PS):
     if edges.size < 2:
         raise MeasureError("fewer than two sample-clock edges")
     return np.diff(edges) * 1e12 - period_ps
+
+
+def stepping_edges(edges, after_s, count, start_ps=START_PS, period_ps=PERIOD_PS):
+    """The first count sample-clock edges of the sweep, from the edge before its first step.
+
+    Until the logic leaves reset the position holds, so every period is the sample period
+    itself, and how long the sampling clock takes to start differs from run to run. The
+    sweep starts at the first period longer than that by more than start_ps. A lost edge
+    there starts it as well and shows as a step near 1000 ps.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > after_s]
+    periods = np.diff(edges) * 1e12 - period_ps
+    moving = np.nonzero(periods > start_ps)[0]
+    if moving.size == 0:
+        raise MeasureError(f"the sampling instant never steps in {edges.size} edges")
+    return edges[moving[0]:moving[0] + count]
 
 
 def within(steps, tolerance_ps, nominal_ps=STEP_PS):

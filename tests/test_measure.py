@@ -44,6 +44,36 @@ def test_lost_edge_shows_as_a_large_step():
     assert measure.within(steps, 25.0) == 0
 
 
+@pytest.mark.parametrize("held, steps", [
+    (0, [50.0, 75.0, 62.5]),
+    (3, [50.0, 75.0, 62.5]),
+    (3, [75.0, 50.0, 62.5]),
+])
+def test_sweep_starts_at_the_first_step_after_reset(held, steps):
+    periods = [2000.0] * held + [2000.0 + step for step in steps]
+    edges = np.concatenate([[5000.0, 9000.0], 10000.0 + np.cumsum([0.0] + periods)]) * 1e-12
+    sweep = measure.stepping_edges(edges, 9.5e-9, len(steps) + 1)
+    assert sweep[0] == pytest.approx((10000.0 + 2000.0 * held) * 1e-12)
+    assert measure.steps_ps(sweep) == pytest.approx(steps)
+
+
+def test_sweep_start_ignores_edges_before_settling():
+    edges = np.array([1000.0, 4000.0, 6000.0, 8062.5, 10125.0]) * 1e-12
+    sweep = measure.stepping_edges(edges, 5e-9, 3)
+    assert measure.steps_ps(sweep) == pytest.approx([62.5, 62.5])
+
+
+def test_sweep_that_runs_out_keeps_the_steps_that_fit():
+    edges = np.array([0.0, 2000.0, 4062.5, 6125.0]) * 1e-12
+    assert measure.stepping_edges(edges, -1.0, 17).size == 3
+
+
+def test_sampling_instant_that_never_steps_fails():
+    edges = np.arange(6) * 2000e-12
+    with pytest.raises(measure.MeasureError):
+        measure.stepping_edges(edges, -1.0, 17)
+
+
 @pytest.mark.parametrize("steps, expected", [
     ([62.5, 86.0, 40.0], 1),
     ([62.5, 88.0, 40.0], 0),
