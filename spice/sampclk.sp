@@ -20,6 +20,15 @@ XMc1p q w vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8
 XMc1n q yc cx vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMc2n cx w vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
+* keeper on q while y is low
+* q floats in that phase. At power-up y stays low until rootsel has a defined root, which
+* needs a defined q, so q and root sat at mid-supply for up to 11 ns after the clocks
+* started at slow_cold. With x the keeper closes a latch on q that settles it from any level.
+XMk1p kx1 x vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, it only holds q while q's own stages are off
+XMk2p q yc kx1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMk2n q yn kx2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMk1n kx2 x vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * sample clock driver
 * Take s through two stages so that its falling edge, and with it the rising ckl, follow
 * the divider's fast edge. The logic's outputs then settle well ahead of the next root load.
