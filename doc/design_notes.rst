@@ -143,6 +143,14 @@ Testbenches
   just before the second TICK. The run now lasts 200 ns.
 - A steps run that lost a multiplexer edge fitted fewer than 16 steps and gave no figure.
   The steps that fit are now judged, each lost edge as a step near 1000 ps.
+- The steps testbench took its 17 edges from a fixed 12.5 ns. In the slow_cold mismatch
+  sample whose sampling clock started 7 ns late, the first of them still had the
+  position held in reset, which read as a step of -0.3 ps (62.8 ps off, whole CI run at
+  commit e1aefcb), and the sweep ran out of edges. The sweep now starts at the first period
+  that is longer than 2 ns by over 10 ps, and that sample's steps are within 22.0 ps.
+- Icarus sees no falling edge on a d_cosim input that starts low, so the steps driver's
+  position stayed unknown and its bridges held the selects at mid-supply until a clock
+  edge came. The driver now gets a power-on reset pulse.
 
 Sample clock at the slow corners
 --------------------------------
@@ -177,6 +185,14 @@ Sample clock at the slow corners
 - One mismatch sample at slow_cold never started: with y not yet toggling, Q sat at
   mid-supply, the root keeper's clock came from Q, so the root floated and y never started.
   The keeper is now clocked from the load pulse and its complement.
+- Even so, the sampling clock took until 9.7 ns to start in the nominal slow_cold run and
+  until 13.7 ns in one slow_cold mismatch sample (clocks from 3 ns). y stays low until
+  rootsel has a defined root, rootsel needs a defined Q, and Q floats while y is low, so
+  Q, the load pulse and the root drifted at mid-supply for several nanoseconds. A weak
+  keeper, clocked by y, now closes a latch on Q with the divider's first stage while y is
+  low. The sweep then starts between 7.4 and 9.3 ns at the four corners (steps bench,
+  clocks from 1.5 ns), and no step or margin moved by more than 0.5 ps apart from Q's
+  margin, which grew by 10 to 25 ps.
 
 Decision capture and calibration
 --------------------------------
@@ -214,6 +230,14 @@ Operating point and run time
   points of the cal bench. `set xtrtol=5` there moved its offsets by less than 0.02 mV.
   The steps bench keeps trtol at 1, because every faster setting tried moved a step by
   more than 0.5 ps (1.3 ps at trtol 7, 2.6 ps with a 20 ps step limit).
+- Against a converged steps run at slow_cold (trapezoidal rule at a 5 ps step limit, which
+  gear at 2 ps matched within 0.12 ps), gear at 10 ps put steps up to 2.8 ps off, most on
+  either side of the stage 1 mixed phases. The trapezoidal rule at 10 ps is within 0.7 ps,
+  so the steps bench now uses it. At 10 ps the step limit binds almost everywhere, so
+  trtol makes no difference there, and a 20 ps limit moved steps by 5 to 10 ps with either
+  rule. Looser Newton tolerances (abstol 1e-10 with vntol 10 uV, or reltol 2e-3) did not
+  cut the iterations either (about 3.6 per time point). At 10 ps every time point costs about 5 ms of device evaluation for the bench's
+  roughly 410 PSP transistors, which holds a 44 ns steps run above 100 s.
 
 Phase interpolator centring
 ---------------------------
