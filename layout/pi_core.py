@@ -217,11 +217,12 @@ class Row:
         d = self.d
         wp = float(pmos["params"]["w"].rstrip("u"))
         wn = float(nmos["params"]["w"].rstrip("u"))
+        shift = drain_shift(pmos, nmos)
         d.pcell("pmos", mos_params(pmos), x, self.y)
         d.pcell("nmos", mos_params(nmos), x, self.y - GAP - wn)
-        d.box(GATPOLY, x + 0.34, self.y - GAP, x + 0.47, self.y)
+        d.box(GATPOLY, x + 0.34, self.y - GAP, x + 0.47 + shift, self.y)
         self.gate_pad(x, y_pad)
-        d.box(METAL1, x + 0.58, self.y - GAP, x + 0.74, self.y)
+        d.box(METAL1, x + 0.58 + shift, self.y - GAP, x + 0.74 + shift, self.y)
         d.box(METAL1, x + 0.07, self.y + wp, x + 0.23, self.vdd_bottom + 0.1)
         d.box(METAL1, x + 0.07, self.vss_top - 0.1, x + 0.23, self.y - GAP - wn)
 
@@ -230,24 +231,36 @@ class Row:
         d = self.d
         wp = float(pmos["params"]["w"].rstrip("u"))
         wn = float(nmos["params"]["w"].rstrip("u"))
+        shift = drain_shift(pmos, nmos)
         d.pcell("pmos", mos_params(pmos), x, self.y)
         d.pcell("nmos", mos_params(nmos), x, self.y - GAP - wn)
-        d.box(GATPOLY, x + 0.34, self.y_gate, x + 0.47, self.y)
-        d.box(GATPOLY, x + 0.34, self.y - GAP, x + 0.47, self.y_out)
+        d.box(GATPOLY, x + 0.34, self.y_gate, x + 0.47 + shift, self.y)
+        d.box(GATPOLY, x + 0.34, self.y - GAP, x + 0.47 + shift, self.y_out)
         self.gate_pad(x, self.y_gate)
         self.gate_pad(x, self.y_out)
-        for strip in (0.07, 0.58):
+        for strip in (0.07, 0.58 + shift):
             d.box(METAL1, x + strip, self.y + wp, x + strip + 0.16, self.vdd_bottom + 0.1)
             d.box(METAL1, x + strip, self.vss_top - 0.1, x + strip + 0.16, self.y - GAP - wn)
-        d.box(METAL1, x + 0.58, self.y_gate - PAD / 2, x + 0.74, self.y)
-        d.box(METAL1, x + 0.025, self.y_gate - PAD / 2, x + 0.74, self.y_gate + PAD / 2)
-        d.box(METAL1, x + 0.58, self.y - GAP, x + 0.74, self.y_out + PAD / 2)
-        d.box(METAL1, x + 0.025, self.y_out - PAD / 2, x + 0.74, self.y_out + PAD / 2)
+        d.box(METAL1, x + 0.58 + shift, self.y_gate - PAD / 2, x + 0.74 + shift, self.y)
+        d.box(METAL1, x + 0.025, self.y_gate - PAD / 2, x + 0.74 + shift, self.y_gate + PAD / 2)
+        d.box(METAL1, x + 0.58 + shift, self.y - GAP, x + 0.74 + shift, self.y_out + PAD / 2)
+        d.box(METAL1, x + 0.025, self.y_out - PAD / 2, x + 0.74 + shift, self.y_out + PAD / 2)
 
 
 def mos_params(device):
     params = device["params"]
     return {"w": params["w"], "l": params["l"], "ng": params.get("ng", "1")}
+
+
+def drain_shift(pmos, nmos):
+    """How far a column's drain strip sits right of where a 0.13 um gate puts it."""
+    length = float(pmos["params"]["l"].rstrip("u"))
+    assert length == float(nmos["params"]["l"].rstrip("u")), "a column's devices must share one gate length"
+    return round(length - 0.13, 3)
+
+
+def drain_x(pmos, nmos):
+    return 0.66 + drain_shift(pmos, nmos)
 
 
 def draw_cell_row(drawing, row, origins, cells, tracks, with_output):
@@ -267,18 +280,21 @@ def draw_cell_row(drawing, row, origins, cells, tracks, with_output):
 
         # join the two halves
         drop_x = xb + DROP
-        drawing.via1(xa + 0.66, row.y_join)
-        drawing.via1(xb + 0.66, row.y_join)
+        drain_a = xa + drain_x(cell["pa"], cell["na"])
+        drain_b = xb + drain_x(cell["pb"], cell["nb"])
+        drawing.via1(drain_a, row.y_join)
+        drawing.via1(drain_b, row.y_join)
         join_end = drop_x
         if with_output:
             row.column(xc, cell["pc"], cell["nc"], row.y_join)
             drawing.via1(xc + 0.18, row.y_join)
             join_end = xc + 0.18
-            drawing.via1(xc + 0.66, row.y_in)
-            drawing.square(METAL2, xc + 0.66, row.y_in, PIN_PAD)
-            drawing.square(METAL2_PIN, xc + 0.66, row.y_in, PIN_PAD)
-            drawing.label(METAL2_PIN, xc + 0.66, row.y_in, cell["port"])
-        drawing.m2_horizontal(row.y_join, xa + 0.66, join_end)
+            drain_c = xc + drain_x(cell["pc"], cell["nc"])
+            drawing.via1(drain_c, row.y_in)
+            drawing.square(METAL2, drain_c, row.y_in, PIN_PAD)
+            drawing.square(METAL2_PIN, drain_c, row.y_in, PIN_PAD)
+            drawing.label(METAL2_PIN, drain_c, row.y_in, cell["port"])
+        drawing.m2_horizontal(row.y_join, drain_a, join_end)
         nodes.append(drop_x)
     return nodes
 
@@ -466,8 +482,8 @@ def main():
         d.square(METAL2, x + 0.18, buf_row.y_gate, PIN_PAD)
         d.square(METAL2_PIN, x + 0.18, buf_row.y_gate, PIN_PAD)
         d.label(METAL2_PIN, x + 0.18, buf_row.y_gate, pmos["nets"][1])
-        d.via1(x + 0.66, buf_row.y_out)
-        d.m2_horizontal(buf_row.y_out, x + 0.66, res_x[n])
+        d.via1(x + drain_x(pmos, nmos), buf_row.y_out)
+        d.m2_horizontal(buf_row.y_out, x + drain_x(pmos, nmos), res_x[n])
         d.m2_vertical(res_x[n], buf_row.y_out, y_res_bottom)
         d.via1(res_x[n], y_res_bottom)
         res_tops.append(d.resistor(res, res_x[n], y_res_bottom))

@@ -7,17 +7,17 @@
 * Each buffer drives stage 1 through an rppd resistor, so that the input slew
 * is set by resistance and gate capacitance, which move much less over the
 * corners than drive strength.
-XMPIN0 drive0 ck180 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u ; strong, so the resistor sets the slew
-XMNIN0 drive0 ck180 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPIN0 drive0 ck180 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u ; strong, so the resistor sets the slew
+XMNIN0 drive0 ck180 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; wide, because the spread of its on-resistance in series with the resistor moves the phases
 XRIN0 drive0 in0 vss rppd w=0.5u l=8u b=0 ; about 4.3 kohm, because a slower input barely swings stage 1 at slow_cold
-XMPIN4 drive4 ck270 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMNIN4 drive4 ck270 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPIN4 drive4 ck270 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XMNIN4 drive4 ck270 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRIN4 drive4 in4 vss rppd w=0.5u l=8u b=0
-XMPIN8 drive8 ck0 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMNIN8 drive8 ck0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPIN8 drive8 ck0 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XMNIN8 drive8 ck0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRIN8 drive8 in8 vss rppd w=0.5u l=8u b=0
-XMPIN12 drive12 ck90 vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMNIN12 drive12 ck90 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPIN12 drive12 ck90 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XMNIN12 drive12 ck90 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRIN12 drive12 in12 vss rppd w=0.5u l=8u b=0
 
 * mix pairs into 45 degree phases
@@ -125,38 +125,38 @@ XMPFINE15B fine15 mid8 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.4
 XMNFINE15B fine15 mid8 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 
 * buffer the phases out
-XMPOUT0 ph0 fine8 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u ; drives one multiplexer gate and its wire
-XMNOUT0 ph0 fine8 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT1 ph1 fine9 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT1 ph1 fine9 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT2 ph2 fine10 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT2 ph2 fine10 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT3 ph3 fine11 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT3 ph3 fine11 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT4 ph4 fine12 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT4 ph4 fine12 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT5 ph5 fine13 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT5 ph5 fine13 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT6 ph6 fine14 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT6 ph6 fine14 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT7 ph7 fine15 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT7 ph7 fine15 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT8 ph8 fine0 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT8 ph8 fine0 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT9 ph9 fine1 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT9 ph9 fine1 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT10 ph10 fine2 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT10 ph10 fine2 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT11 ph11 fine3 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT11 ph11 fine3 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT12 ph12 fine4 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT12 ph12 fine4 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT13 ph13 fine5 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT13 ph13 fine5 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT14 ph14 fine6 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT14 ph14 fine6 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
-XMPOUT15 ph15 fine7 vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u
-XMNOUT15 ph15 fine7 vss vss sg13_lv_nmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMPOUT0 ph0 fine8 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives one multiplexer gate and its wire, 0.16 um long against the length spread, which dominated at 0.13 um
+XMNOUT0 ph0 fine8 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps its drive at 0.16 um while the PMOS loses some, which pulls the high time towards half the period
+XMPOUT1 ph1 fine9 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT1 ph1 fine9 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT2 ph2 fine10 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT2 ph2 fine10 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT3 ph3 fine11 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT3 ph3 fine11 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT4 ph4 fine12 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT4 ph4 fine12 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT5 ph5 fine13 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT5 ph5 fine13 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT6 ph6 fine14 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT6 ph6 fine14 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT7 ph7 fine15 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT7 ph7 fine15 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT8 ph8 fine0 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT8 ph8 fine0 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT9 ph9 fine1 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT9 ph9 fine1 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT10 ph10 fine2 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT10 ph10 fine2 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT11 ph11 fine3 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT11 ph11 fine3 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT12 ph12 fine4 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT12 ph12 fine4 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT13 ph13 fine5 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT13 ph13 fine5 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT14 ph14 fine6 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT14 ph14 fine6 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPOUT15 ph15 fine7 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMNOUT15 ph15 fine7 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * tie stage 1 neighbours in a ring
 XRMID0 mid0 mid2 vss rppd w=0.5u l=8u b=0 ; about 4.3 kohm, because a stronger ring pulls the mixed phases early at slow_cold
@@ -169,20 +169,20 @@ XRMID12 mid12 mid14 vss rppd w=0.5u l=8u b=0
 XRMID14 mid14 mid0 vss rppd w=0.5u l=8u b=0
 
 * tie stage 2 neighbours in a ring
-XRFINE0 fine0 fine1 vss rppd w=0.5u l=1.28u b=0 ; about 0.8 kohm, the most even steps over the corners
-XRFINE1 fine1 fine2 vss rppd w=0.5u l=1.28u b=0
-XRFINE2 fine2 fine3 vss rppd w=0.5u l=1.28u b=0
-XRFINE3 fine3 fine4 vss rppd w=0.5u l=1.28u b=0
-XRFINE4 fine4 fine5 vss rppd w=0.5u l=1.28u b=0
-XRFINE5 fine5 fine6 vss rppd w=0.5u l=1.28u b=0
-XRFINE6 fine6 fine7 vss rppd w=0.5u l=1.28u b=0
-XRFINE7 fine7 fine8 vss rppd w=0.5u l=1.28u b=0
-XRFINE8 fine8 fine9 vss rppd w=0.5u l=1.28u b=0
-XRFINE9 fine9 fine10 vss rppd w=0.5u l=1.28u b=0
-XRFINE10 fine10 fine11 vss rppd w=0.5u l=1.28u b=0
-XRFINE11 fine11 fine12 vss rppd w=0.5u l=1.28u b=0
-XRFINE12 fine12 fine13 vss rppd w=0.5u l=1.28u b=0
-XRFINE13 fine13 fine14 vss rppd w=0.5u l=1.28u b=0
-XRFINE14 fine14 fine15 vss rppd w=0.5u l=1.28u b=0
-XRFINE15 fine15 fine0 vss rppd w=0.5u l=1.28u b=0
+XRFINE0 fine0 fine1 vss rppd w=1u l=2.81u b=0 ; about 0.8 kohm, the most even steps over the corners, 1 um wide to halve the mismatch of a 0.5 um resistor
+XRFINE1 fine1 fine2 vss rppd w=1u l=2.81u b=0
+XRFINE2 fine2 fine3 vss rppd w=1u l=2.81u b=0
+XRFINE3 fine3 fine4 vss rppd w=1u l=2.81u b=0
+XRFINE4 fine4 fine5 vss rppd w=1u l=2.81u b=0
+XRFINE5 fine5 fine6 vss rppd w=1u l=2.81u b=0
+XRFINE6 fine6 fine7 vss rppd w=1u l=2.81u b=0
+XRFINE7 fine7 fine8 vss rppd w=1u l=2.81u b=0
+XRFINE8 fine8 fine9 vss rppd w=1u l=2.81u b=0
+XRFINE9 fine9 fine10 vss rppd w=1u l=2.81u b=0
+XRFINE10 fine10 fine11 vss rppd w=1u l=2.81u b=0
+XRFINE11 fine11 fine12 vss rppd w=1u l=2.81u b=0
+XRFINE12 fine12 fine13 vss rppd w=1u l=2.81u b=0
+XRFINE13 fine13 fine14 vss rppd w=1u l=2.81u b=0
+XRFINE14 fine14 fine15 vss rppd w=1u l=2.81u b=0
+XRFINE15 fine15 fine0 vss rppd w=1u l=2.81u b=0
 .ends pi_core
