@@ -14,8 +14,14 @@ norings:
 include rtl/rules.mk
 
 # pi_core drawn with the kit's PCells, and its picture
+# The kit's PCell library writes a module under a fixed name in the temporary
+# folder and deletes it, so builds that run at once (the faults) each get
+# their own folder.
 layout:
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pi_core.py
+	@mkdir -p build/layout
+	tmp=$$(mktemp -d build/layout/tmp.XXXXXX) && \
+	  TMPDIR=$$PWD/$$tmp KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/pi_core.py; \
+	  status=$$?; rm -rf $$tmp; exit $$status
 
 # Python packages the measurement code and the plots import
 setup:
