@@ -275,3 +275,72 @@ Mismatch yield of the steps
   high for 57 % of the period there. This is open. Larger stage 1 and stage 2 devices in
   pi_core, a smaller slow_cold pattern and a shorter high time at slow_cold are the next
   steps.
+
+pi_core mismatch
+----------------
+
+- pi_core's worst step had 5.0 ps of sigma at slow_cold and 4.1 ps at slow_hot (pi_phases
+  bench, 20 samples, commit 4ea6f20), against the 3.5 ps planned. Copies of the slow_cold
+  bench with the kit's mismatch switched on for one group of devices at a time
+  (``mm_ok=0`` on the rest, 8 to 12 seeds each) gave the spread below. The last column is
+  the root mean square over the 16 steps.
+
+  =================================== ===== ===================== ========
+  Devices with mismatch               Seeds Worst-step sigma (ps) Rms (ps)
+  =================================== ===== ===================== ========
+  all, with the bench's clock drivers 10    5.1                   3.5
+  pi_core alone, MOS and rppd         10    3.6                   2.5
+  pi_core MOS                         12    3.6                   2.5
+  pi_core rppd                        12    1.8                   1.2
+  input buffers                       10    1.7                   1.1
+  stage 1                             10    2.4                   1.1
+  stage 2                             10    1.6                   1.1
+  output inverters                    10    2.5                   1.7
+  output PMOS only                    8     2.1                   1.5
+  output NMOS only                    8     0.2                   0.2
+  input resistors                     8     1.0                   0.4
+  stage 1 ring                        8     0.3                   0.2
+  stage 2 ring                        8     1.8                   1.2
+  bench clock drivers and loads only  8     2.3                   1.6
+  =================================== ===== ===================== ========
+
+- The output PMOS, which drives the timed rising edge, was the largest share. At
+  0.13 um the kit's fixed spread of gate length outweighs the threshold term, so a
+  twice wider inverter gained little. The output inverters are now 0.16 um long (PMOS
+  4 um, NMOS 2 um). At 0.2 and 0.26 um the spread fell a little further, but the PMOS
+  weakened most at fast_cold, which moved the inverter threshold and stretched the
+  fast_cold steps to 52 to 71 ps.
+- The input buffers are twice as wide, because the spread of their on-resistance adds
+  to the input resistor. Three times as wide gained nothing more.
+- The stage 2 ring resistors are 1 um wide and 2.81 um long, the same resistance with
+  half the mismatch. The other resistors and both rings' values are unchanged.
+- The bench's clock drivers (kit buf_4) alone spread each step by 1.6 ps rms at
+  slow_cold. pi_core cannot remove this, and it is part of every pi_phases sample.
+- The same change lowered the high time of the phases at slow_cold from 59 to 62 % to
+  56 to 57 %, because the NMOS keeps its drive at 0.16 um while the PMOS loses some.
+- The worst step's sigma is now 3.8 ps at slow_cold and 3.4 ps at slow_hot, still above
+  the 3 ps aimed at. With the bench's clock drivers and loads held at nominal, pi_core
+  alone gives 2.7 and 2.4 ps (copies of the same runs, 20 seeds), so about a third of the
+  variance at slow_cold comes from the drivers. Stages 1 and 2 are the largest shares
+  left in pi_core. The figures below come from
+  ``signoff sim signoff/pi_core.toml pi_phases --corner CORNER --samples 20 -j 2`` at
+  commits 4ea6f20 (before) and dfc3582 (after), on the extracted layout.
+
+  =========================================== ================ =============== =============== ==============
+  Figure                                      slow_cold before slow_cold after slow_hot before slow_hot after
+  =========================================== ================ =============== =============== ==============
+  worst-step sigma (ps)                       5.0              3.8             4.1             3.4
+  rms of the 16 step sigmas (ps)              3.6              2.6             3.1             2.2
+  mean of each sample's worst step error (ps) 13.9             12.3            8.4             7.2
+  largest worst step error (ps)               18.7             15.3            13.2            13.9
+  =========================================== ================ =============== =============== ==============
+
+- Without mismatch the extracted steps are 57.7 to 65.5 ps at typ, 57.5 to 66.2 at
+  slow_hot, 57.5 to 71.6 at slow_cold and 53.0 to 70.6 at fast_cold (signoff/pi_core.toml,
+  commit dfc3582), against 58.4 to 64.2, 57.8 to 67.3, 57.3 to 73.0 and 56.2 to 68.7
+  before. pi_core draws 4.03 mW at typical, against 3.88 mW before (pi_phases bench).
+- The first sign-off run of the resized pi_core missed the stage 2 fault. Both faults
+  rebuild the layout at once, and the kit's PCell library writes and deletes a module
+  under one fixed name in the temporary folder, so one build stopped and the fault was
+  simulated on the unpatched layout. ``make layout`` now gives each build its own
+  temporary folder.
