@@ -316,8 +316,9 @@ pi_core mismatch
   half the mismatch. The other resistors and both rings' values are unchanged.
 - The bench's clock drivers (kit buf_4) alone spread each step by 1.6 ps rms at
   slow_cold. pi_core cannot remove this, and it is part of every pi_phases sample.
-- The same change lowered the high time of the phases at slow_cold from 59 to 62 % to
-  56 to 57 %, because the NMOS keeps its drive at 0.16 um while the PMOS loses some.
+- The output NMOS is a quarter wider, and at 0.16 um it keeps its drive while the PMOS
+  loses some. This lowered the high time of the phases at slow_cold from 59 to 62 % to
+  56 to 57 %.
 - The worst step's sigma is now 3.8 ps at slow_cold and 3.4 ps at slow_hot, still above
   the 3 ps aimed at. With the bench's clock drivers and loads held at nominal, pi_core
   alone gives 2.7 and 2.4 ps (copies of the same runs, 20 seeds), so about a third of the

@@ -126,7 +126,7 @@ XMNFINE15B fine15 mid8 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0
 
 * buffer the phases out
 XMPOUT0 ph0 fine8 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives one multiplexer gate and its wire, 0.16 um long against the length spread, which dominated at 0.13 um
-XMNOUT0 ph0 fine8 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps its drive at 0.16 um while the PMOS loses some, which pulls the high time towards half the period
+XMNOUT0 ph0 fine8 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter wider than before, which pulls the high time towards half the period at slow_cold
 XMPOUT1 ph1 fine9 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMNOUT1 ph1 fine9 vss vss sg13_lv_nmos w=2u l=0.16u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPOUT2 ph2 fine10 vdd vdd sg13_lv_pmos w=4u l=0.16u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
