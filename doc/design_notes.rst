@@ -340,6 +340,13 @@ pi_core mismatch
   slow_hot, 57.5 to 71.6 at slow_cold and 53.0 to 70.6 at fast_cold (signoff/pi_core.toml,
   commit dfc3582), against 58.4 to 64.2, 57.8 to 67.3, 57.3 to 73.0 and 56.2 to 68.7
   before. pi_core draws 4.03 mW at typical, against 3.88 mW before (pi_phases bench).
+- In the steps bench (mux16 and the rest on the schematic, commit 0f634d2) the steps
+  without mismatch are 57.9 to 66.2 ps at typ, 57.4 to 65.9 at slow_hot, 54.4 to 70.7 at
+  slow_cold and 52.5 to 71.8 at fast_cold, and the root switches 66 ps or more inside
+  its window (fast_cold). Of 20 mismatch samples at slow_cold, 19 kept every step
+  within 62.5 +/- 25 ps (worst step error 11.3 to 29.7 ps), and the root stayed 80 ps or
+  more inside its window. The locked row takes 40 samples at both slow corners, which
+  were not run.
 - The first sign-off run of the resized pi_core missed the stage 2 fault. Both faults
   rebuild the layout at once, and the kit's PCell library writes and deletes a module
   under one fixed name in the temporary folder, so one build stopped and the fault was
