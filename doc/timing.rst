@@ -5,7 +5,10 @@ The multiplexer's root output y clocks the divider in sampclk, and every rising 
 toggles it. The divider's own output node Q is high while the sample clock S is high, so
 Q rises on the rising y that samples and falls on the rising y after it. S is taken from
 Q through two stages, because it drives both switches of th and the strobe line, and the
-logic clock CKL is Q's complement through one stage.
+logic clock CKL is Q's complement through one stage. While y is low, Q is held by a weak
+keeper that forms a latch with the divider's first stage. At power-up y cannot start
+until rootsel has a defined root, which needs a defined Q, so the keeper is what starts
+the sample clock.
 
 rootsel loads ROOT while y is low and Q is high, so the root moves once in every sample
 period, on the falling y after the sampling edge, and switches inside the window in which
@@ -69,7 +72,8 @@ Figures
 -------
 
 The steps testbench prints the figures below after its 16 steps. Each is the worst over
-the sample periods after 12.5 ns.
+the sample periods of the sweep, which starts at the first period after 7 ns that is
+longer than 2 ns by more than 10 ps, the first one after the logic leaves reset.
 
 .. list-table::
    :header-rows: 1
