@@ -275,3 +275,53 @@ Mismatch yield of the steps
   high for 57 % of the period there. This is open. Larger stage 1 and stage 2 devices in
   pi_core, a smaller slow_cold pattern and a shorter high time at slow_cold are the next
   steps.
+- The 40 samples at slow_cold were split into their blocks by timing each step's selected
+  phase at pi_core's output, the selected half, y and S (steps bench at slow_cold, 40
+  samples, commit 4ea6f20). Against the nominal run's same step, the random error has a
+  sigma of 3.4 ps from pi_core, 5.2 ps from the multiplexer tree, 3.0 ps from the root
+  stage and 1.5 ps from sampclk, 7.6 ps in all. mux16 alone gives 6.1 ps, twice its 3 ps
+  budget, although its tree NMOS are already 1.5 by 0.2 um. The root stage's part is a
+  skew between its even and odd inputs (sigma 2.9 ps, up to 8.9 ps), which adds to every
+  second step and takes from the others. Two reruns of sample 6 with the same draws, one
+  with mismatch only in pi_core and one only in mux16, moved the other block's part by 0.6
+  and 0.3 ps sigma, so the split holds.
+- Four of the five failing samples (2, 5, 6 and 31) fail on a step whose systematic error
+  is already 7 to 10 ps (the steps from phases 3, 7 and 11), where pi_core adds 5 to 10
+  ps, the tree 2 to 10 ps and the root stage up to 8 ps. No step was lost or doubled, and
+  every select settled at least 425 ps before its load.
+- In a deck of one half's path at slow_cold (10 seeds for each set of devices), the data
+  NMOS of each first NAND gives 3.5 ps of the path's 4.9 ps sigma, the pull-up PMOS of
+  each output NAND 3.2 ps and the select NMOS 1.3 ps. The kit's length and width mismatch
+  gives only 0.1 ps of the data NMOS's part, so only a larger area helps. Doubling the
+  widths in levels 2 and 3 and in every output NAND gave 4.2 ps against 4.5 ps (12 and 10
+  seeds), no clear gain, since level 1 then drives twice the load. Reaching 3 ps needs
+  about four times the area in all three levels, which quadruples pi_core's load, so the
+  tree was left as it is. This is open.
+- In the root stage, the data NMOS of the root NAND gives 1.8 ps of the skew and the
+  output NAND's PMOS 1.2 to 1.4 ps. A 0.2 um channel for that NMOS, at the same W/L,
+  delayed y's fall by 13 ps at slow_cold, which would leave the root about 61 ps before
+  the window's close instead of 74, so the root stage was also left as it is.
+- The root's margin to the window's close in mismatch follows the phases' low time, whose
+  spread (sigma 15.9 ps) is larger than that of the path's rise less its fall (5.1 ps) and
+  that of the root delay (3.7 ps). Most of it is common to a sample (12.7 ps). With
+  mismatch only in the testbench's kit buffers, which drive the four clocks and the
+  logic's outputs, sample 17's root came 56.5 ps before the close against 73.9 ps in the
+  nominal run, so the window at slow_cold depends on the duty cycle of the four clocks.
+  The same buffers moved the steps by 1.0 ps sigma only.
+- At slow_hot (steps bench, commit 4ea6f20, samples 1 to 12 through signoff and samples 13
+  to 24 and 27 to 38 from the same deck with only the seed changed), 33 of 36 samples keep
+  all steps. Samples 2, 5 and 6 fail, the same draws as at slow_cold, on steps whose
+  systematic error is only 3 to 4 ps. There the tree adds 11 to 12 ps, the root stage 3 to
+  9 ps and pi_core 1 to 6 ps. mux16 gives 6.9 ps of sigma at slow_hot against pi_core's
+  3.0 ps, so mux16 causes most of the loss there. In sample 37 Q settled only 54.9 ps
+  before y fell, under the 60 ps that the timing rules ask for in mismatch, although its
+  steps pass. The next least was 62.2 ps (sample 16).
+- Sample 28 fails because it starts late. After the supply ramp y stays low, so the
+  divider's Q node is driven by neither side of its last stage and sits at mid-supply. The
+  load clock and ROOT then sit near mid-supply too, and neither root NAND passes its half.
+  y first rose at 12.2 ns and the root first moved at 18.0 ns, after the testbench had
+  begun to time S at 12.5 ns, so the first two steps are 0 ps. Most samples start at 5.3
+  ns, but the nominal run at slow_cold starts at 8.3 ns and first moves the root at 14.0
+  ns. The nominal runs at typ, fast_cold and slow_hot start at 4.0, 3.7 and 5.4 ns.
+  Nothing bounds this start-up time, because only leakage moves Q. Q or ROOT needs a
+  defined level while y is stopped. This is open.
