@@ -33,9 +33,9 @@ save xdut.xcore.s xdut.xcore.root xdut.xcore.xmux.ye xdut.xcore.xmux.yo xdut.xco
 
 * Take the trapezoidal rule at a 10 ps step limit. Against a run at a 5 ps limit, which a
 * gear run at 2 ps matched within 0.12 ps, it moved no step by more than 0.7 ps at
-* slow_cold, where gear at 10 ps moved them by up to 2.8 ps. The sweep starts between 7.4
-* and 9.3 ns at the four corners, and its 17 edges then take 33 ns.
-tran 5p 44n 0 10p
+* slow_cold, where gear at 10 ps moved them by up to 2.8 ps. The sweep starts between 7.3
+* and 7.9 ns at the four corners, and its 17 edges then take 33 ns.
+tran 5p 42n 0 10p
 
 * write what steps_figures reads
 wrdata steps.txt v(xdut.xcore.s) v(xdut.xcore.root) v(xdut.xcore.xmux.ye) v(xdut.xcore.xmux.yo) v(xdut.xcore.y) v(xdut.xcore.q) v(xdut.xcore.load) v(xdut.xcore.xmux.le0) v(xdut.xcore.xmux.le1) v(xdut.xcore.xmux.le2) v(xdut.xcore.xmux.lo0) v(xdut.xcore.xmux.lo1) v(xdut.xcore.xmux.lo2) v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6) v(xdut.xcore.ph7) v(xdut.xcore.ph8) v(xdut.xcore.ph9) v(xdut.xcore.ph10) v(xdut.xcore.ph11) v(xdut.xcore.ph12) v(xdut.xcore.ph13) v(xdut.xcore.ph14) v(xdut.xcore.ph15)

@@ -190,9 +190,11 @@ Sample clock at the slow corners
   rootsel has a defined root, rootsel needs a defined Q, and Q floats while y is low, so
   Q, the load pulse and the root drifted at mid-supply for several nanoseconds. A weak
   keeper, clocked by y, now closes a latch on Q with the divider's first stage while y is
-  low. The sweep then starts between 7.4 and 9.3 ns at the four corners (steps bench,
+  low. The sweep then started between 7.4 and 9.3 ns at the four corners (steps bench,
   clocks from 1.5 ns), and no step or margin moved by more than 0.5 ps apart from Q's
-  margin, which grew by 10 to 25 ps.
+  margin, which grew by 10 to 25 ps. With the steps driver's position released straight
+  from its power-on pulse instead of through a two-stage synchroniser, the sweep starts
+  between 7.3 and 7.9 ns and every figure stays within 0.1 ps.
 
 Decision capture and calibration
 --------------------------------
@@ -237,7 +239,12 @@ Operating point and run time
   trtol makes no difference there, and a 20 ps limit moved steps by 5 to 10 ps with either
   rule. Looser Newton tolerances (abstol 1e-10 with vntol 10 uV, or reltol 2e-3) did not
   cut the iterations either (about 3.6 per time point). At 10 ps every time point costs about 5 ms of device evaluation for the bench's
-  roughly 410 PSP transistors, which holds a 44 ns steps run above 100 s.
+  roughly 410 PSP transistors, which holds a 42 ns steps run above 100 s.
+- The locate and power testbenches now run at trtol 7 and a 20 ps step limit, which left
+  both EDGE readings and the analog power (within 0.1 %) where trtol 5 at 10 ps had them,
+  for a fifth to a quarter less CPU time. The cal testbench stays at trtol 5, because at 7
+  its fast_cold residual moved from +0.79 to -1.78 mV and its slow_cold decision setup by
+  38 ps (nominal runs).
 
 Phase interpolator centring
 ---------------------------

@@ -15,12 +15,8 @@ module casweep_steps_cosim #(
   logic [2:0] sele;
   logic [2:0] selo;
 
-  // Reset from the supply, which in[1] sees above half of its value
-  casweep_reset_sync reset_sync (
-    .clk      (in[0]),
-    .rst_n_in (in[1]),
-    .rst_n    (reset_n)
-  );
+  // Reset from the testbench's power-on pulse, which ends long before the first clock
+  assign reset_n = in[1];
 
   casweep_position steps (
     .clk      (in[0]),

@@ -105,12 +105,17 @@ readings, 28 and then 0, 250 ps apart.
 
 The steps testbench prints each sample's worst step error (its largest distance from
 62.5 ps) in its log. Over the 40 samples of the same run the worst step error ranged
-from 9.3 to 28.7 ps at slow_hot (37 of 40 within 25 ps) and from 11.2 to 62.8 ps at slow_cold (35 of 40 within 25 ps). The samples that miss hold the yield under its 0.95 bar, as `signoff/pending`
-states: pi_core's random step error (about 4 ps sigma for the worst step, pi_phases bench
-with 20 samples) and mux16's add to up to 10 ps of systematic error at slow_cold. At
-slow_cold the root also lands under 60 ps from the window's close in 18 of the 40 samples,
-because the extracted pi_core's phases are high for 57 % of the period there
-(`doc/timing.rst`).
+from 9.2 to 27.5 ps at slow_hot (39 of 40 within 25 ps) and from 10.0 to 29.5 ps at
+slow_cold (38 of 40), which meets the 0.95 bar at both corners, at slow_cold exactly.
+The random step error comes mostly from mux16 (about 6 to 7 ps sigma against its 3 ps
+budget, most of it from the first NAND's data NMOS and the output NAND's PMOS of each
+half, steps testbench at commit 4ea6f20) and from pi_core (3.35 to 3.75 ps for its worst
+step after its resizing, pi_phases testbench with 20 samples). Each failing sample fails
+on step 7, which carries 6.1 ps of systematic error at slow_cold and 2.5 ps at slow_hot
+in the nominal runs (`doc/design_notes.rst`). The root stayed at least
+78 ps inside its window in every sample. The divider node Q settled less than 60 ps before
+y fell in 7 of the 40 slow_hot samples (49 ps at the least), under the plan's 60 ps,
+although the root, which Q times, still switched 132 ps or more inside its window there.
 
 ### pi_core, schematic and extracted
 
@@ -138,18 +143,20 @@ The schematic figures come from `make rings` at commit c0d16b5, the extracted on
 The phase interpolator's resistor rings are what sets casweep apart. The table gives the
 16 phase steps of pi_core alone on the schematic, loaded by multiplexer gates, with its
 rings and with a copy from which `benches/make_norings.sh` removes them. The figures come
-from `make rings` at commit c0d16b5.
+from `make rings` at commit 78ed72a.
 
 | Corner | Steps with rings (ps) | Worst error | Steps without rings (ps) | Worst error |
 |---|---|---|---|---|
-| typ | 60.4 to 67.6 | 5.1 | 52.4 to 77.5 | 15.0 |
-| slow_hot | 59.7 to 65.1 | 2.8 | 45.5 to 88.3 | 25.8 |
-| slow_cold | 59.1 to 70.1 | 7.6 | 33.8 to 111.0 | 48.5 |
-| fast_cold | 54.8 to 66.2 | 7.7 | 54.0 to 67.7 | 8.5 |
+| typ | 58.4 to 69.7 | 7.2 | 54.1 to 74.5 | 12.0 |
+| slow_hot | 59.0 to 66.1 | 3.6 | 49.4 to 83.4 | 20.9 |
+| slow_cold | 59.4 to 68.7 | 6.2 | 38.7 to 103.0 | 40.5 |
+| fast_cold | 51.7 to 66.2 | 10.8 | 54.8 to 68.3 | 7.7 |
 
-The rings cut the worst step error by a factor of 3 to 9 at typ and the slow corners. At
-fast_cold the copy without rings is nearly as even, because the sizes were centred with
-the rings in place.
+The rings cut the worst step error by a factor of 1.7 at typ and by 6 at the slow
+corners. At fast_cold the copy without rings is more even. The fast_cold pattern grew
+when the output inverters were made 0.16 um long to cut their mismatch, because their
+PMOS weakens most there and moves the inverters' threshold (`doc/design_notes.rst`), and
+the rings do not take that out.
 
 ### Comparator
 
