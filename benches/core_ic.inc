@@ -1,5 +1,11 @@
 * casweep_core start-up state
 
+* start the hold capacitor discharged
+* At zero supply it sits between switches that are off, and in one slow_cold mismatch
+* sample of the steps testbench Newton found no point for it without ngspice's transient
+* fallback.
+.ic v(xdut.xcore.hold)=0
+
 * start the boosted nodes of th discharged
 * They reach the supply only through switches that are off at zero supply, and Newton can
 * settle them on a false point with the bottom plate below ground.

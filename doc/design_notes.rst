@@ -225,9 +225,10 @@ Operating point and run time
   the unpowered chip leaves them.
 - With VTH behind a source resistance, Newton settled the boosted nodes of th on a false
   point, with a bottom plate at -0.94 V that pulled VTH down to 0.19 V. Those nodes also
-  start at 0 V through .ic. The circuit is unchanged. The hold testbench alone still
-  converges only through the transient fallback in the whole CI run at commit e1aefcb,
-  which is not yet explained.
+  start at 0 V through .ic. The circuit is unchanged. The hold testbench at slow_cold and
+  one slow_cold mismatch sample of the steps testbench still fell back (whole CI run at
+  commit 69a1c3f). Both converge directly once the hold capacitor also starts at 0 V,
+  which it sits between switches that are off at zero supply (both runs repeated alone).
 - ngspice lowers trtol to 1 in any deck with XSPICE devices, which nearly tripled the time
   points of the cal bench. `set xtrtol=5` there moved its offsets by less than 0.02 mV.
   The steps bench keeps trtol at 1, because every faster setting tried moved a step by
@@ -357,6 +358,12 @@ Mismatch yield of the steps
   Nothing bounded this start-up time, because only leakage moved Q. Q's keeper (see
   "Sample clock at the slow corners") now gives it a defined level while y is stopped,
   and the testbench starts timing at the sweep's first step.
+- Second attempt: with pi_core resized (below), Q's keeper, the sweep timed from its first
+  step and the trapezoidal rule, 39 of 40 samples keep all steps within 62.5 +/- 25 ps at
+  slow_hot (worst 27.5 ps off) and 38 of 40 at slow_cold (worst 29.5 ps off), which meets
+  the specification, at slow_cold with no sample to spare (whole CI run at commit
+  69a1c3f). Draws 2 and 5 fail at slow_cold and draw 5 at slow_hot, each on step 7. mux16's
+  random error, about twice its budget, is still the largest share.
 
 pi_core mismatch
 ----------------

@@ -112,7 +112,7 @@ Timing per corner
 -----------------
 
 Each row comes from the nominal runs of the steps and cal testbenches in
-`bash .ci/run` on a clean clone of commit e1aefcb, with pi_core extracted from its
+`bash .ci/run` on a clean clone of commit 69a1c3f, with pi_core extracted from its
 layout and every other block from its schematic. All times are in picoseconds.
 
 .. list-table::
@@ -130,59 +130,60 @@ layout and every other block from its schematic. All times are in picoseconds.
      - Strobe to DEC
      - DEC to its capturing edge
    * - typ
-     - 302
-     - 407
-     - 51.9
-     - 246
+     - 294
+     - 398
+     - 49.8
+     - 234
      - 123
-     - 146
-     - 250
-     - 747
-     - 423
-     - 1338
+     - 145
+     - 270
+     - 729
+     - 435
+     - 1326
    * - slow_hot
-     - 474
-     - 638
-     - 50.9
-     - 95
+     - 462
+     - 625
+     - 48.2
+     - 81
      - 191
-     - 324
-     - 137
-     - 300
-     - 708
-     - 915
-   * - slow_cold
-     - 482
-     - 648
-     - 56.8
-     - 119
-     - 193
-     - 262
-     - 74
-     - 485
-     - 935
-     - 700
-   * - fast_cold
-     - 204
+     - 333
+     - 165
      - 275
-     - 50.9
-     - 324
+     - 710
+     - 914
+   * - slow_cold
+     - 462
+     - 625
+     - 52.8
+     - 106
+     - 191
+     - 268
+     - 124
+     - 448
+     - 945
+     - 692
+   * - fast_cold
+     - 198
+     - 268
+     - 49.7
+     - 320
      - 83
-     - 63
-     - 319
-     - 992
-     - 286
-     - 1552
+     - 66
+     - 331
+     - 978
+     - 281
+     - 1557
 
-At slow_cold the halves are high for 57 % of the period, because the extracted pi_core's
-phases are high for about as long there, which leaves the root its smallest margin to the
-window's close. At fast_cold the root comes earliest, 63 ps after the later half falls.
-The root selector's output stage is sized between the two.
+At fast_cold the root comes earliest, 66 ps after the later half falls, which is the
+least margin to the window at any corner. At slow_cold the halves are high for 53 % of
+the period and the root switches 124 ps before the window closes.
 
-In mismatch the root margin does not yet hold its 60 ps everywhere. In the mismatch samples
-of the steps testbench of the same run, the least root margin was 93 ps at slow_hot and 35 ps at slow_cold.
+In the mismatch samples of the steps testbench of the same run, the root stayed at least
+132 ps inside its window at slow_hot and 78 ps at slow_cold. Q settled less than 60 ps
+before y fell in 7 of the 40 samples at slow_hot (49 ps at the least), under the rule
+above, while the root still switched 132 ps or more inside its window there.
 
 During calibration the comparator's inputs lie within a fraction of a trim step of each
-other, so it can resolve late. In the cal testbench's sample 6 at slow_cold of the same
-run, one decision settled 23 ps after the falling CKL that captured it. The row dec_setup
-judges the nominal runs only. The majority of three votes tolerates one such decision.
+other, so it can resolve late. In the cal testbench's mismatch samples of the same run,
+the least decision setup was 545 ps at slow_cold. The row dec_setup judges the nominal
+runs only. The majority of three votes would tolerate one decision that resolved too late.

@@ -58,27 +58,28 @@ majority of three. `doc/timing.rst` gives the sample period's timing at each cor
 ## Results
 
 The table is signoff's `spec/table.md` from `bash .ci/run` in a fresh clone of commit
-e1aefcb, whose verdict was SIGNOFF OPEN: every row that is missed or not measured is
+69a1c3f, whose verdict was SIGNOFF OPEN: every row that is missed or not measured is
 listed in `signoff/pending` with its reason. pi_core is drawn, and every testbench
 simulates its extracted netlist (capacitance only). Every other block is simulated from its
 schematic with estimated wire loads, which the table calls "on the schematic". The model,
 the flow and the logic's bench around the model are not built yet, so their rows are not
-measured.
+measured. The stretch rows are missed at fast_cold, where the steps run from 52.0 to
+71.5 ps.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest of the 16 sampling-instant steps | at least 47.5 | 54.115 | ps | slow_cold | 54.115 | 58.422 | met on the schematic |
-| largest of the 16 sampling-instant steps | at most 77.5 | 72.495 | ps | slow_cold | 65.049 | 72.495 | met on the schematic |
-| share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps | at least 0.95 | 0.875 |  | slow_cold, mean of 40 samples | 0.875 | 0.925 | missed on the schematic |
-| smallest step, stretch goal of 62.5 - 8 ps | at least 54.5 | 54.115 | ps | slow_cold | 54.115 | 58.422 | missed on the schematic (stretch) |
-| largest step, stretch goal of 62.5 + 8 ps | at most 70.5 | 72.495 | ps | slow_cold | 65.049 | 72.495 | missed on the schematic (stretch) |
+| smallest of the 16 sampling-instant steps | at least 47.5 | 52.02 | ps | fast_cold | 52.02 | 57.889 | met on the schematic |
+| largest of the 16 sampling-instant steps | at most 77.5 | 71.487 | ps | fast_cold | 66.575 | 71.487 | met on the schematic |
+| share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps | at least 0.95 | 0.95 |  | slow_cold, mean of 40 samples | 0.95 | 0.975 | met on the schematic |
+| smallest step, stretch goal of 62.5 - 8 ps | at least 54.5 | 52.02 | ps | fast_cold | 52.02 | 57.889 | missed on the schematic (stretch) |
+| largest step, stretch goal of 62.5 + 8 ps | at most 70.5 | 71.487 | ps | fast_cold | 66.575 | 71.487 | missed on the schematic (stretch) |
 | comparator strobes from reset release to the done flag | at most 64 | 26 | strobes | typ sample 1 | 26 | 26 | met on the schematic |
-| offset left at the track-and-hold input after calibration | at least -4, at most 4 | -2.8048 | mV | slow_hot sample 1 | -2.8048 | 0.83236 | met on the schematic |
-| offset at the track-and-hold input before trim, printed only | no limit | -18.527 | mV | typ sample 1 | -32.199 | 6.1224 | measured on the schematic (stretch) |
+| offset left at the track-and-hold input after calibration | at least -4, at most 4 | -2.8918 | mV | slow_hot sample 4 | -2.8918 | 1.2956 | met on the schematic |
+| offset at the track-and-hold input before trim, printed only | no limit | -18.57 | mV | typ sample 1 | -32.894 | -5.9733 | measured on the schematic (stretch) |
 | located shift of an edge moved 250 ps later, typical | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
 | located shift of an edge moved 250 ps later | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
-| held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V | at most 6 | 2.5204 | mV | fast_cold | 1.8717 | 2.5204 | met on the schematic |
-| held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V | at least -6 | -2.6468 | mV | slow_cold | -2.6468 | -1.9469 | met on the schematic |
+| held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V | at most 6 | 2.558 | mV | fast_cold | 1.856 | 2.558 | met on the schematic |
+| held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V | at least -6 | -2.8057 | mV | slow_cold | -2.8057 | -1.8983 | met on the schematic |
 | total power | at most 8 |  | mW |  |  |  | not measured |
 | largest model error on the 16 sampling instants, slow ramp | at most 10 |  | ps |  |  |  | not measured |
 | failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -89,14 +90,14 @@ measured.
 | hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
 | setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| largest voltage across any terminal pair in th, gate to bulk under inversion excepted | at most 1.65 | 1.5597 | V | fast_cold | 1.3317 | 1.5597 | met on the schematic |
-| decision valid ahead of the logic clock | at least 150 | 699.79 | ps | slow_cold | 699.79 | 1552.5 | met on the schematic |
-| root switch inside the window where both halves are low, least margin to its edges | at least 60 | 63.007 | ps | fast_cold | 63.007 | 145.9 | met on the schematic |
+| largest voltage across any terminal pair in th, gate to bulk under inversion excepted | at most 1.65 | 1.5596 | V | fast_cold | 1.3309 | 1.5596 | met on the schematic |
+| decision valid ahead of the logic clock | at least 150 | 691.91 | ps | slow_cold | 691.91 | 1557.3 | met on the schematic |
+| root switch inside the window where both halves are low, least margin to its edges | at least 60 | 65.784 | ps | fast_cold | 65.784 | 165.23 | met on the schematic |
 | trim step at the track-and-hold input | at least 1.8, at most 6 | 2.2581 | mV | slow_cold | 2.2581 | 3.7903 | met on the schematic |
 
-The analog part draws 5.29 mW at typical during a sweep (power bench, same run); the
+The analog part draws 5.45 mW at typical during a sweep (power bench, same run); the
 logic's share is not estimated yet. `doc/locate_typ.png`, written by
-`python3 -m casweep.plots` from that run's locate bench at typical, shows the two EDGE
+`python3 -m casweep.plots` from the same run's locate bench at typical, shows the two EDGE
 readings, 28 and then 0, 250 ps apart.
 
 ![Located edge at typical](doc/locate_typ.png)
@@ -105,7 +106,7 @@ readings, 28 and then 0, 250 ps apart.
 
 The steps testbench prints each sample's worst step error (its largest distance from
 62.5 ps) in its log. Over the 40 samples of the same run the worst step error ranged
-from 9.2 to 27.5 ps at slow_hot (39 of 40 within 25 ps) and from 10.0 to 29.5 ps at
+from 9.3 to 27.5 ps at slow_hot (39 of 40 within 25 ps) and from 10.0 to 29.5 ps at
 slow_cold (38 of 40), which meets the 0.95 bar at both corners, at slow_cold exactly.
 The random step error comes mostly from mux16 (about 6 to 7 ps sigma against its 3 ps
 budget, most of it from the first NAND's data NMOS and the output NAND's PMOS of each
@@ -121,20 +122,23 @@ although the root, which Q times, still switched 132 ps or more inside its windo
 
 pi_core is drawn by `layout/pi_core.py` (`make layout`), which also writes the picture
 below. Its configuration `signoff/pi_core.toml` reports zero DRC errors with the kit's
-KLayout deck, an LVS match and 10,871 um2, and holds pi_core's own 16 phase steps,
+KLayout deck, an LVS match and 11,279 um2, and holds pi_core's own 16 phase steps,
 loaded by multiplexer gates, within 62.5 +/- 15 ps at every corner. Both of its planted
 faults, a ring resistor landed on the wrong neighbour (caught by LVS) and a stage 2 mixer
 half fed from the wrong stage 1 phase (caught by the step row), are caught in the same run.
+Its input buffers, output inverters and stage 2 ring resistors were enlarged to cut its
+random step error (`doc/design_notes.rst`), at the cost of a wider pattern at fast_cold.
 
 | Corner | Schematic steps (ps) | Worst error | Extracted steps (ps) | Worst error |
 |---|---|---|---|---|
-| typ | 60.4 to 67.6 | 5.1 | 58.4 to 64.2 | 4.1 |
-| slow_hot | 59.7 to 65.1 | 2.8 | 57.8 to 67.3 | 4.8 |
-| slow_cold | 59.1 to 70.1 | 7.6 | 57.3 to 73.0 | 10.5 |
-| fast_cold | 54.8 to 66.2 | 7.7 | 56.2 to 68.7 | 6.3 |
+| typ | 58.4 to 69.7 | 7.2 | 57.7 to 65.5 | 4.8 |
+| slow_hot | 59.0 to 66.1 | 3.6 | 57.5 to 66.2 | 5.0 |
+| slow_cold | 59.4 to 68.7 | 6.2 | 57.5 to 71.6 | 9.1 |
+| fast_cold | 51.7 to 66.2 | 10.8 | 53.0 to 70.6 | 9.5 |
 
-The schematic figures come from `make rings` at commit c0d16b5, the extracted ones from
-`signoff/pi_core.toml` in the CI run above.
+The schematic figures come from `make rings` at commit 78ed72a, the extracted ones from
+`signoff/pi_core.toml` in the CI run above. The schematic misses the plan's 62.5 +/- 8 ps
+at fast_cold since the resizing.
 
 ![pi_core layout](doc/pi_core_layout.png)
 
@@ -179,25 +183,26 @@ crossed`). Every row was met there after the trim step was widened.
 
 ### CPU time
 
-The whole `bash .ci/run` above took 65 minutes on 8 cores and 26,775 CPU seconds. That is over the 14,000 CPU seconds aimed
-at, which would keep a two-core machine within CI's two hours, and `signoff/pending` lists
-it. The steps testbench is most of it: its 84 runs (four corners and 2 x 40 mismatch
-samples) each need about 200 s, because every looser solver setting tried (a 20 ps step
-limit, or a truncation tolerance of 2 or more) moved a step by more than 0.5 ps.
+The whole `bash .ci/run` above took 35 minutes on 8 cores and 13,492 CPU seconds (13,442
+user and 49 system, `/usr/bin/time` on the whole run), within the 14,000 CPU seconds that
+keep a two-core machine inside CI's two hours. The steps testbench is most of it. Its
+runs are held to a 10 ps step limit, because a 20 ps limit moved steps by 5 to 10 ps
+against a converged run, and at that limit the kit's PSP transistors cost about 5 ms of
+evaluation per time point (`doc/design_notes.rst`).
 
-| Bench | Simulated | CPU per run (s) | Runs in CI |
+| Bench | Simulated | Time per run (s) | Runs in CI |
 |---|---|---|---|
-| steps | 48 ns, whole sampling path and the steps driver | 180 to 350 | 84 |
-| cal | 115 ns, front end and logic | 35 to 55 | 36 |
-| locate | 228 ns, whole circuit and logic | about 900 | 4 |
-| power | 206 ns, whole circuit and logic | about 780 | 1 |
-| hold | 35 ns | 26 to 47 | 4 |
-| trim | 22 runs of about 10 ns | 51 to 84 | 4 |
-| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 12 to 22 | 4, plus 4 for a fault |
+| steps | 42 ns, whole sampling path and the steps driver | 102 to 165 | 84 |
+| cal | 115 ns, front end and logic | 30 to 50 | 36 |
+| locate | 228 ns, whole circuit and logic | 448 to 706 | 4 |
+| power | 206 ns, whole circuit and logic | 489 | 1 |
+| hold | 35 ns | 18 to 29 | 4 |
+| trim | 22 runs of about 10 ns | 42 to 57 | 4 |
+| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 9 to 17 | 4, plus 4 for a fault |
 | logic | Icarus reset test and sequence check | 1 | 1 |
 
-Each figure is the CPU time of one `signoff sim` run of that bench measured with
-`/usr/bin/time` during this work, on a machine shared with other runs.
+Each time is the span from a run's deck to its log in the same CI run, in which every
+core ran one single-threaded simulation.
 
 ## Getting started
 
