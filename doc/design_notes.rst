@@ -228,7 +228,7 @@ Operating point and run time
   start at 0 V through .ic. The circuit is unchanged. The hold testbench at slow_cold and
   one slow_cold mismatch sample of the steps testbench still fell back (whole CI run at
   commit 69a1c3f). Both converge directly once the hold capacitor also starts at 0 V,
-  which it sits between switches that are off at zero supply (both runs repeated alone).
+  as it sits between switches that are off at zero supply (both runs repeated alone).
 - ngspice lowers trtol to 1 in any deck with XSPICE devices, which nearly tripled the time
   points of the cal bench. `set xtrtol=5` there moved its offsets by less than 0.02 mV.
   The steps bench keeps trtol at 1, because every faster setting tried moved a step by

@@ -184,8 +184,12 @@ crossed`). Every row was met there after the trim step was widened.
 ### CPU time
 
 The whole `bash .ci/run` above took 35 minutes on 8 cores and 13,492 CPU seconds (13,442
-user and 49 system, `/usr/bin/time` on the whole run), within the 14,000 CPU seconds that
-keep a two-core machine inside CI's two hours. The steps testbench is most of it. Its
+user and 49 system, `/usr/bin/time` on the whole run). The run of commit d7b4142, which
+only adds the hold capacitor's start-up state and these documents, took 42 minutes and
+14,549 CPU seconds on the same machine, with every judged figure within 0.04 mV or
+0.01 ps of the table above (the untrimmed offset, printed only, within 0.11 mV). The 14,000 CPU seconds that keep a two-core machine inside CI's two hours are
+therefore not met with margin, and `signoff/pending` lists it. The steps testbench is
+most of it. Its
 runs are held to a 10 ps step limit, because a 20 ps limit moved steps by 5 to 10 ps
 against a converged run, and at that limit the kit's PSP transistors cost about 5 ms of
 evaluation per time point (`doc/design_notes.rst`).
