@@ -187,13 +187,11 @@ def steps_figures(folder):
     time, waves = measure.read_wrdata(folder / "steps.txt", STEPS_COLUMNS)
     supply = waves["s"].max()
     level = supply / 2
-    edges = measure.stepping_edges(measure.crossings(time, waves["s"], level), SETTLE_S,
-                                   STEPS + 1)
     # A lost multiplexer edge lengthens a period by 1 ns, so fewer than 17 edges may fit
     # in the run. The steps that did fit are still judged, each lost edge as a step near
     # 1000 ps.
-    if edges.size < 2:
-        raise measure.MeasureError(f"only {edges.size} sample-clock edge after settling")
+    edges = measure.stepping_edges(measure.crossings(time, waves["s"], level), SETTLE_S,
+                                   STEPS + 1)
     steps = measure.steps_ps(edges)
     figures = {f"step{index}_ps": value for index, value in enumerate(steps)}
     figures["step_min_ps"] = steps.min()
