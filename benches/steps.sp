@@ -11,12 +11,15 @@ xdrv ckl root_d sele0 sele1 sele2 selo0 selo1 selo2 vdd vss steps_driver
 .ends steps_top
 
 * supplies
-vdd vdd 0 pwl(0 0 1n {vdd})
-vaux aux 0 pwl(0 0 1n {vdd})
+* The supply ramps in 0.5 ns and the clocks start at 0.5 ns, so that the sampling clock
+* settles 2 ns sooner than with a 1 ns ramp and clocks from 1.5 ns, and the run is 2 ns
+* shorter; the steps that both give agreed within 0.4 ps.
+vdd vdd 0 pwl(0 0 0.5n {vdd})
+vaux aux 0 pwl(0 0 0.5n {vdd})
 vss vss 0 0
 
 * clock, switch node and threshold
-xclk ck0 ck90 ck180 ck270 aux vss clock4 start=1.5n
+xclk ck0 ck90 ck180 ck270 aux vss clock4 start=0.5n
 vsw swsrc 0 0.6
 rsw swsrc sw 50
 vvth vthsrc 0 0.6
@@ -33,9 +36,10 @@ save xdut.xcore.s xdut.xcore.root xdut.xcore.xmux.ye xdut.xcore.xmux.yo xdut.xco
 
 * Take the trapezoidal rule at a 10 ps step limit. Against a run at a 5 ps limit, which a
 * gear run at 2 ps matched within 0.12 ps, it moved no step by more than 0.7 ps at
-* slow_cold, where gear at 10 ps moved them by up to 2.8 ps. The sweep starts between 7.3
-* and 7.9 ns at the four corners, and its 17 edges then take 33 ns.
-tran 5p 42n 0 10p
+* slow_cold, where gear at 10 ps moved them by up to 2.8 ps. The sampling clock's first
+* edge after power-up comes between 2.3 and 4.3 ns, the sweep is judged from its second,
+* and its 17 edges then take 33 ns.
+tran 5p 40n 0 10p
 
 * write what steps_figures reads
 wrdata steps.txt v(xdut.xcore.s) v(xdut.xcore.root) v(xdut.xcore.xmux.ye) v(xdut.xcore.xmux.yo) v(xdut.xcore.y) v(xdut.xcore.q) v(xdut.xcore.load) v(xdut.xcore.xmux.le0) v(xdut.xcore.xmux.le1) v(xdut.xcore.xmux.le2) v(xdut.xcore.xmux.lo0) v(xdut.xcore.xmux.lo1) v(xdut.xcore.xmux.lo2) v(xdut.xcore.ph0) v(xdut.xcore.ph1) v(xdut.xcore.ph2) v(xdut.xcore.ph3) v(xdut.xcore.ph4) v(xdut.xcore.ph5) v(xdut.xcore.ph6) v(xdut.xcore.ph7) v(xdut.xcore.ph8) v(xdut.xcore.ph9) v(xdut.xcore.ph10) v(xdut.xcore.ph11) v(xdut.xcore.ph12) v(xdut.xcore.ph13) v(xdut.xcore.ph14) v(xdut.xcore.ph15)

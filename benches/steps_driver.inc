@@ -18,14 +18,11 @@ ain [ckl power_good] [ckl_d power_good_d] steps_in
 .model steps_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/casweep_steps_cosim.vvp"] delay=100p
 alogic [ckl_d power_good_d] [root_d sele0_d sele1_d sele2_d selo0_d selo1_d selo2_d] steps_logic
 
-* drive the multiplexer through kit buffers
-.model steps_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1p t_fall=1p)
-aout [root_d sele0_d sele1_d sele2_d selo0_d selo1_d selo2_d] [root_u sele0_u sele1_u sele2_u selo0_u selo1_u selo2_u] steps_out
-xout_root root root_u vdd vss sg13g2_buf_2
-xout_sele0 sele0 sele0_u vdd vss sg13g2_buf_2
-xout_sele1 sele1 sele1_u vdd vss sg13g2_buf_2
-xout_sele2 sele2 sele2_u vdd vss sg13g2_buf_2
-xout_selo0 selo0 selo0_u vdd vss sg13g2_buf_2
-xout_selo1 selo1 selo1_u vdd vss sg13g2_buf_2
-xout_selo2 selo2 selo2_u vdd vss sg13g2_buf_2
+* drive the multiplexer's select inputs and rootsel's root input from the bridge
+* Ramps of 50 ps (40 ps from 10 to 90 %) stand for the logic's output cells: a kit buf_2
+* into these inputs falls in 40 to 44 ps from 90 to 10 % at slow_cold and 19 to 22 ps at
+* fast_cold. The seven buffers cost 28 of the bench's about 700 transistors in every time
+* point.
+.model steps_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+aout [root_d sele0_d sele1_d sele2_d selo0_d selo1_d selo2_d] [root sele0 sele1 sele2 selo0 selo1 selo2] steps_out
 .ends steps_driver

@@ -8,7 +8,12 @@ import numpy as np
 
 from casweep import measure
 
-SETTLE_S = 7e-9
+# The steps bench's clocks start at 0.5 ns. Sampling-clock edges before 1.5 ns are its
+# power-up glitch, and the step that follows the first edge after that was 3.7 to 21 ps
+# off in the runs that set this rule; from the second edge on each step was within 0.25 ps
+# of the same step one whole sweep later.
+STARTUP_S = 1.5e-9
+STARTUP_EDGES = 1
 STEPS = 16
 READ_AFTER_TICK_S = 0.5e-9
 DEC_READ_EARLY_S = 10e-12
@@ -190,8 +195,8 @@ def steps_figures(folder):
     # A lost multiplexer edge lengthens a period by 1 ns, so fewer than 17 edges may fit
     # in the run. The steps that did fit are still judged, each lost edge as a step near
     # 1000 ps.
-    edges = measure.stepping_edges(measure.crossings(time, waves["s"], level), SETTLE_S,
-                                   STEPS + 1)
+    edges = measure.stepping_edges(measure.crossings(time, waves["s"], level), STARTUP_S,
+                                   STEPS + 1, skip=STARTUP_EDGES)
     steps = measure.steps_ps(edges)
     figures = {f"step{index}_ps": value for index, value in enumerate(steps)}
     figures["step_min_ps"] = steps.min()

@@ -63,16 +63,18 @@ def steps_ps(edges, period_ps=PERIOD_PS):
     return np.diff(edges) * 1e12 - period_ps
 
 
-def stepping_edges(edges, after_s, count, start_ps=START_PS, period_ps=PERIOD_PS):
+def stepping_edges(edges, after_s, count, start_ps=START_PS, period_ps=PERIOD_PS, skip=0):
     """The first count sample-clock edges of the sweep, from the edge before its first step.
 
-    Until the logic leaves reset the position holds, so every period is the sample period
-    itself, and how long the sampling clock takes to start differs from run to run. The
-    sweep starts at the first period longer than that by more than start_ps. A lost edge
-    there starts it as well and shows as a step near 1000 ps.
+    Only edges after after_s count, and of those the first skip are passed over, because
+    the sampling clock's first periods after power-up are not yet settled. Until the logic
+    leaves reset the position holds, so every period is the sample period itself, and how
+    long the sampling clock takes to start differs from run to run. The sweep starts at the
+    first period longer than that by more than start_ps. A lost edge there starts it as well
+    and shows as a step near 1000 ps.
     """
     edges = np.asarray(edges, dtype=float)
-    edges = edges[edges > after_s]
+    edges = edges[edges > after_s][skip:]
     periods = np.diff(edges) * 1e12 - period_ps
     moving = np.nonzero(periods > start_ps)[0]
     if moving.size == 0:

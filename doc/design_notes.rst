@@ -231,16 +231,38 @@ Operating point and run time
   as it sits between switches that are off at zero supply (both runs repeated alone).
 - ngspice lowers trtol to 1 in any deck with XSPICE devices, which nearly tripled the time
   points of the cal bench. `set xtrtol=5` there moved its offsets by less than 0.02 mV.
-  The steps bench keeps trtol at 1, because every faster setting tried moved a step by
-  more than 0.5 ps (1.3 ps at trtol 7, 2.6 ps with a 20 ps step limit).
 - Against a converged steps run at slow_cold (trapezoidal rule at a 5 ps step limit, which
   gear at 2 ps matched within 0.12 ps), gear at 10 ps put steps up to 2.8 ps off, most on
   either side of the stage 1 mixed phases. The trapezoidal rule at 10 ps is within 0.7 ps,
-  so the steps bench now uses it. At 10 ps the step limit binds almost everywhere, so
-  trtol makes no difference there, and a 20 ps limit moved steps by 5 to 10 ps with either
-  rule. Looser Newton tolerances (abstol 1e-10 with vntol 10 uV, or reltol 2e-3) did not
-  cut the iterations either (about 3.6 per time point). At 10 ps every time point costs about 5 ms of device evaluation for the bench's
-  roughly 410 PSP transistors, which holds a 42 ns steps run above 100 s.
+  so the steps bench uses it.
+- The steps bench's cost, measured on the nominal slow_cold deck of the CI run at commit
+  d7b4142 (pi_core extracted), one ngspice run alone or beside three others: every Newton
+  iteration evaluates 697 PSP transistors (mux16 343, pi_core 170, the steps driver's
+  buffers 28) in 4.0 to 4.6 ms, depending on how many runs share the machine, and a 42 ns
+  run took 5,416 time points and 19,938 iterations. Two thirds of the time points sit at
+  the 10 ps limit; most of the rest follow the clock sources' corners, after each of which
+  ngspice restarts with a short step. Against a run at a 2.5 ps limit (within 0.65 ps of
+  the 10 ps run): 12.5, 15 and 20 ps limits put steps up to 1.5, 2.4 and 1.9 ps off for 8
+  to 12 % fewer time points. trtol 2 to 7 (`xtrtol`), reltol 3e-3, vntol 0.1 mV or abstol
+  1e-10 changed the iterations by 4 % or less and no step by more than 0.16 ps: at this
+  limit neither the truncation error nor Newton's tolerance sets the cost. Clocks without
+  breakpoints (the same trapezoid from a B source) cut the time points by 17 % and moved
+  steps by up to 0.9 ps; raised-cosine edges cut them by 13 % and were 0.8 ps off their own
+  converged run. Neither was taken.
+- Third attempt on the CI time: the steps bench's supply ramps in 0.5 ns and its clocks
+  start at 0.5 ns instead of 1 and 1.5 ns, and the sweep is judged from the sampling
+  clock's second edge after 1.5 ns, which lets the run end at 40 ns instead of 42. In 70 ns
+  runs with the old start, the step that follows the first of those edges was 3.7 ps
+  (slow_cold) and 5.2 ps (typ) off the same step one sweep later, and every later step
+  within 0.25 ps. With the earlier start the first edge comes 2.3 to 4.3 ns in, and the
+  step after it was 1.4 to 21 ps off. The steps driver drives the selects and the root
+  input through 50 ps ramps instead of seven kit buffers. On the four nominal corners and
+  ten mismatch samples (the CI decks of commit d7b4142: the eight samples with the largest
+  step errors and two whose sampling clock started a period later) no step moved by more
+  than 0.3 ps, no sample's worst step error by more than 0.2 ps, and Q's, the root's and
+  the select's margins by up to 0.8, 2.1 and 1.5 ps (the root's 78 ps or more, the
+  select's 248 ps or more). A run needs 7 % fewer time points and 6 % fewer iterations,
+  and each iteration evaluates 4 % fewer transistors.
 - The locate and power testbenches now run at trtol 7 and a 20 ps step limit, which left
   both EDGE readings and the analog power (within 0.1 %) where trtol 5 at 10 ps had them,
   for a fifth to a quarter less CPU time. The cal testbench stays at trtol 5, because at 7

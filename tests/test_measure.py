@@ -63,6 +63,14 @@ def test_sweep_start_ignores_edges_before_settling():
     assert measure.steps_ps(sweep) == pytest.approx([62.5, 62.5])
 
 
+def test_sweep_start_passes_over_the_first_edges_after_start_up():
+    # The first period after start-up is 40 ps short of a step; it must not be judged.
+    edges = np.array([900.0, 3000.0, 5022.5, 7085.0, 9147.5]) * 1e-12
+    sweep = measure.stepping_edges(edges, 1.5e-9, 3, skip=1)
+    assert sweep[0] == pytest.approx(5022.5e-12)
+    assert measure.steps_ps(sweep) == pytest.approx([62.5, 62.5])
+
+
 def test_sweep_that_runs_out_keeps_the_steps_that_fit():
     edges = np.array([0.0, 2000.0, 4062.5, 6125.0]) * 1e-12
     assert measure.stepping_edges(edges, -1.0, 17).size == 3
