@@ -2,8 +2,8 @@
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/casweep_cal_cosim.vvp"] delay=100p
 
 * casweep_ctrl with only the outputs that calibration uses
-* This is benches/ctrl.inc without the buffers of the root and half selects, which have no
-* load here and would cost simulation time.
+* This is benches/ctrl.inc without the root and half selects, which have no load here, and
+* without its output buffers; each device costs simulation time.
 .subckt ctrl_cal ckl rst_n sweep dec trim0 trim1 trim2 trim3 trim4 cal done cal_sat vdd vss
 xin_ckl ckl_load ckl vdd vss sg13g2_inv_4
 xin_rst_n rst_n_load rst_n vdd vss sg13g2_inv_1
@@ -14,14 +14,15 @@ ain [ckl rst_n sweep dec] [ckl_d rst_n_d sweep_d dec_d] ctrl_in
 alogic [ckl_d rst_n_d sweep_d dec_d]
 + [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d root_d sele0_d sele1_d sele2_d selo0_d selo1_d selo2_d done_d cal_sat_d edge0_d edge1_d edge2_d edge3_d edge4_d found_d tick_d]
 + ctrl_logic
-.model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=1p t_fall=1p)
-aout [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d] [trim0_u trim1_u trim2_u trim3_u trim4_u cal_u] ctrl_out
-xout_trim0 trim0 trim0_u vdd vss sg13g2_buf_2
-xout_trim1 trim1 trim1_u vdd vss sg13g2_buf_2
-xout_trim2 trim2 trim2_u vdd vss sg13g2_buf_2
-xout_trim3 trim3 trim3_u vdd vss sg13g2_buf_2
-xout_trim4 trim4 trim4_u vdd vss sg13g2_buf_2
-xout_cal cal cal_u vdd vss sg13g2_buf_2
+* drive the trim and cal inputs through 50 ps ramps, which stand for the logic's output
+* cells as in the steps bench
+* Against six kit buffers, at the four nominal corners and in the four mismatch samples
+* with the largest residuals and the least setup, no offset moved by more than 0.03 mV.
+* DEC's delay and setup moved by up to 25 ps, and by 141 ps in one sample where the
+* slowest decision is one taken near balance; the threshold's recovery moved by one sample
+* at fast_cold. The buffers took about a fifth of this bench's CPU time.
+.model ctrl_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+aout [trim0_d trim1_d trim2_d trim3_d trim4_d cal_d] [trim0 trim1 trim2 trim3 trim4 cal] ctrl_out
 astatus [done_d cal_sat_d] [done cal_sat] ctrl_out
 .ends ctrl_cal
 
