@@ -263,6 +263,15 @@ Operating point and run time
   the select's margins by up to 0.8, 2.1 and 1.5 ps (the root's 78 ps or more, the
   select's 248 ps or more). A run needs 7 % fewer time points and 6 % fewer iterations,
   and each iteration evaluates 4 % fewer transistors.
+- The cal bench, with about 150 transistors, spent about a fifth of its CPU time in the six
+  kit buffers that drove trim and cal; 50 ps ramps replace them too (see the bench for what
+  moved). Whole CI run at commit e6f2fa1: 10,265 CPU seconds and 26 minutes on 8 cores.
+  Every row is met as before, the same three samples fail (slow_cold 2 and 5, slow_hot
+  5), and the results table's steps moved by 0.08 ps or less and its offsets by 0.03 mV
+  or less against the run of commit 69a1c3f. The locate bench, unchanged, ran about 31 %
+  faster a run than in the d7b4142 run, so most of the drop from 14,549 is the machine;
+  the bench changes alone save about 8 %, which at the d7b4142 run's speed gives about
+  13,300 CPU seconds.
 - The locate and power testbenches now run at trtol 7 and a 20 ps step limit, which left
   both EDGE readings and the analog power (within 0.1 %) where trtol 5 at 10 ps had them,
   for a fifth to a quarter less CPU time. The cal testbench stays at trtol 5, because at 7

@@ -72,8 +72,9 @@ Figures
 -------
 
 The steps testbench prints the figures below after its 16 steps. Each is the worst over
-the sample periods of the sweep, which starts at the first period after 7 ns that is
-longer than 2 ns by more than 10 ps, the first one after the logic leaves reset.
+the sample periods of the sweep. The sweep is taken from the sampling clock's second edge
+after 1.5 ns (its clocks start at 0.5 ns, and the period after its first edge has not
+settled yet), at the first period from there that is longer than 2 ns by more than 10 ps.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +113,7 @@ Timing per corner
 -----------------
 
 Each row comes from the nominal runs of the steps and cal testbenches in
-`bash .ci/run` on a clean clone of commit 69a1c3f, with pi_core extracted from its
+`bash .ci/run` on a clean clone of commit e6f2fa1, with pi_core extracted from its
 layout and every other block from its schematic. All times are in picoseconds.
 
 .. list-table::
@@ -133,35 +134,35 @@ layout and every other block from its schematic. All times are in picoseconds.
      - 294
      - 398
      - 49.8
-     - 234
+     - 235
      - 123
      - 145
      - 270
      - 729
-     - 435
-     - 1326
+     - 429
+     - 1331
    * - slow_hot
      - 462
      - 625
      - 48.2
      - 81
-     - 191
-     - 333
-     - 165
+     - 188
+     - 332
+     - 166
      - 275
-     - 710
-     - 914
+     - 687
+     - 938
    * - slow_cold
      - 462
      - 625
      - 52.8
-     - 106
+     - 107
      - 191
      - 268
      - 124
-     - 448
-     - 945
-     - 692
+     - 447
+     - 942
+     - 695
    * - fast_cold
      - 198
      - 268
@@ -171,19 +172,19 @@ layout and every other block from its schematic. All times are in picoseconds.
      - 66
      - 331
      - 978
-     - 281
-     - 1557
+     - 303
+     - 1536
 
 At fast_cold the root comes earliest, 66 ps after the later half falls, which is the
 least margin to the window at any corner. At slow_cold the halves are high for 53 % of
 the period and the root switches 124 ps before the window closes.
 
 In the mismatch samples of the steps testbench of the same run, the root stayed at least
-132 ps inside its window at slow_hot and 78 ps at slow_cold. Q settled less than 60 ps
-before y fell in 7 of the 40 samples at slow_hot (49 ps at the least), under the rule
-above, while the root still switched 132 ps or more inside its window there.
+133 ps inside its window at slow_hot and 78 ps at slow_cold. Q settled less than 60 ps
+before y fell in 7 of the 40 samples at slow_hot (50 ps at the least), under the rule
+above, while the root still switched 155 ps or more inside its window in those seven.
 
 During calibration the comparator's inputs lie within a fraction of a trim step of each
 other, so it can resolve late. In the cal testbench's mismatch samples of the same run,
-the least decision setup was 545 ps at slow_cold. The row dec_setup judges the nominal
+the least decision setup was 578 ps at slow_cold. The row dec_setup judges the nominal
 runs only. The majority of three votes would tolerate one decision that resolved too late.

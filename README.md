@@ -58,28 +58,28 @@ majority of three. `doc/timing.rst` gives the sample period's timing at each cor
 ## Results
 
 The table is signoff's `spec/table.md` from `bash .ci/run` in a fresh clone of commit
-69a1c3f, whose verdict was SIGNOFF OPEN: every row that is missed or not measured is
+e6f2fa1, whose verdict was SIGNOFF OPEN: every row that is missed or not measured is
 listed in `signoff/pending` with its reason. pi_core is drawn, and every testbench
 simulates its extracted netlist (capacitance only). Every other block is simulated from its
 schematic with estimated wire loads, which the table calls "on the schematic". The model,
 the flow and the logic's bench around the model are not built yet, so their rows are not
-measured. The stretch rows are missed at fast_cold, where the steps run from 52.0 to
+measured. The stretch rows are missed at fast_cold, where the steps run from 51.9 to
 71.5 ps.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| smallest of the 16 sampling-instant steps | at least 47.5 | 52.02 | ps | fast_cold | 52.02 | 57.889 | met on the schematic |
-| largest of the 16 sampling-instant steps | at most 77.5 | 71.487 | ps | fast_cold | 66.575 | 71.487 | met on the schematic |
+| smallest of the 16 sampling-instant steps | at least 47.5 | 51.938 | ps | fast_cold | 51.938 | 57.841 | met on the schematic |
+| largest of the 16 sampling-instant steps | at most 77.5 | 71.542 | ps | fast_cold | 66.508 | 71.542 | met on the schematic |
 | share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps | at least 0.95 | 0.95 |  | slow_cold, mean of 40 samples | 0.95 | 0.975 | met on the schematic |
-| smallest step, stretch goal of 62.5 - 8 ps | at least 54.5 | 52.02 | ps | fast_cold | 52.02 | 57.889 | missed on the schematic (stretch) |
-| largest step, stretch goal of 62.5 + 8 ps | at most 70.5 | 71.487 | ps | fast_cold | 66.575 | 71.487 | missed on the schematic (stretch) |
+| smallest step, stretch goal of 62.5 - 8 ps | at least 54.5 | 51.938 | ps | fast_cold | 51.938 | 57.841 | missed on the schematic (stretch) |
+| largest step, stretch goal of 62.5 + 8 ps | at most 70.5 | 71.542 | ps | fast_cold | 66.508 | 71.542 | missed on the schematic (stretch) |
 | comparator strobes from reset release to the done flag | at most 64 | 26 | strobes | typ sample 1 | 26 | 26 | met on the schematic |
-| offset left at the track-and-hold input after calibration | at least -4, at most 4 | -2.8918 | mV | slow_hot sample 4 | -2.8918 | 1.2956 | met on the schematic |
-| offset at the track-and-hold input before trim, printed only | no limit | -18.57 | mV | typ sample 1 | -32.894 | -5.9733 | measured on the schematic (stretch) |
+| offset left at the track-and-hold input after calibration | at least -4, at most 4 | -2.8666 | mV | slow_hot sample 4 | -2.8666 | 1.3042 | met on the schematic |
+| offset at the track-and-hold input before trim, printed only | no limit | -18.565 | mV | typ sample 1 | -33.061 | -5.9485 | measured on the schematic (stretch) |
 | located shift of an edge moved 250 ps later, typical | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
 | located shift of an edge moved 250 ps later | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
-| held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V | at most 6 | 2.558 | mV | fast_cold | 1.856 | 2.558 | met on the schematic |
-| held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V | at least -6 | -2.8057 | mV | slow_cold | -2.8057 | -1.8983 | met on the schematic |
+| held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V | at most 6 | 2.522 | mV | fast_cold | 1.8495 | 2.522 | met on the schematic |
+| held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V | at least -6 | -2.8087 | mV | slow_cold | -2.8087 | -1.9317 | met on the schematic |
 | total power | at most 8 |  | mW |  |  |  | not measured |
 | largest model error on the 16 sampling instants, slow ramp | at most 10 |  | ps |  |  |  | not measured |
 | failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
@@ -90,9 +90,9 @@ measured. The stretch rows are missed at fast_cold, where the steps run from 52.
 | hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
 | setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
 | hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| largest voltage across any terminal pair in th, gate to bulk under inversion excepted | at most 1.65 | 1.5596 | V | fast_cold | 1.3309 | 1.5596 | met on the schematic |
-| decision valid ahead of the logic clock | at least 150 | 691.91 | ps | slow_cold | 691.91 | 1557.3 | met on the schematic |
-| root switch inside the window where both halves are low, least margin to its edges | at least 60 | 65.784 | ps | fast_cold | 65.784 | 165.23 | met on the schematic |
+| largest voltage across any terminal pair in th, gate to bulk under inversion excepted | at most 1.65 | 1.5596 | V | fast_cold | 1.331 | 1.5596 | met on the schematic |
+| decision valid ahead of the logic clock | at least 150 | 694.74 | ps | slow_cold | 694.74 | 1535.6 | met on the schematic |
+| root switch inside the window where both halves are low, least margin to its edges | at least 60 | 65.844 | ps | fast_cold | 65.844 | 166 | met on the schematic |
 | trim step at the track-and-hold input | at least 1.8, at most 6 | 2.2581 | mV | slow_cold | 2.2581 | 3.7903 | met on the schematic |
 
 The analog part draws 5.45 mW at typical during a sweep (power bench, same run); the
@@ -106,7 +106,7 @@ readings, 28 and then 0, 250 ps apart.
 
 The steps testbench prints each sample's worst step error (its largest distance from
 62.5 ps) in its log. Over the 40 samples of the same run the worst step error ranged
-from 9.3 to 27.5 ps at slow_hot (39 of 40 within 25 ps) and from 10.0 to 29.5 ps at
+from 9.1 to 27.5 ps at slow_hot (39 of 40 within 25 ps) and from 9.9 to 29.5 ps at
 slow_cold (38 of 40), which meets the 0.95 bar at both corners, at slow_cold exactly.
 The random step error comes mostly from mux16 (about 6 to 7 ps sigma against its 3 ps
 budget, most of it from the first NAND's data NMOS and the output NAND's PMOS of each
@@ -115,8 +115,8 @@ step after its resizing, pi_phases testbench with 20 samples). Each failing samp
 on step 7, which carries 6.1 ps of systematic error at slow_cold and 2.5 ps at slow_hot
 in the nominal runs (`doc/design_notes.rst`). The root stayed at least
 78 ps inside its window in every sample. The divider node Q settled less than 60 ps before
-y fell in 7 of the 40 slow_hot samples (49 ps at the least), under the plan's 60 ps,
-although the root, which Q times, still switched 132 ps or more inside its window there.
+y fell in 7 of the 40 slow_hot samples (50 ps at the least), under the plan's 60 ps,
+although the root, which Q times, still switched 155 ps or more inside its window there.
 
 ### pi_core, schematic and extracted
 
@@ -183,26 +183,30 @@ crossed`). Every row was met there after the trim step was widened.
 
 ### CPU time
 
-The whole `bash .ci/run` above took 35 minutes on 8 cores and 13,492 CPU seconds (13,442
-user and 49 system, `/usr/bin/time` on the whole run). The run of commit d7b4142, which
-only adds the hold capacitor's start-up state and these documents, took 42 minutes and
-14,549 CPU seconds on the same machine, with every judged figure within 0.04 mV or
-0.01 ps of the table above (the untrimmed offset, printed only, within 0.11 mV). The 14,000 CPU seconds that keep a two-core machine inside CI's two hours are
-therefore not met with margin, and `signoff/pending` lists it. The steps testbench is
-most of it. Its
-runs are held to a 10 ps step limit, because a 20 ps limit moved steps by 5 to 10 ps
-against a converged run, and at that limit the kit's PSP transistors cost about 5 ms of
-evaluation per time point (`doc/design_notes.rst`).
+The whole `bash .ci/run` above took 26 minutes on 8 cores and 10,265 CPU seconds (10,226
+user and 38 system, `/usr/bin/time` on the whole run), within the 14,000 CPU seconds that
+keep a two-core machine inside CI's two hours. The machine's speed varies from run to
+run: the locate testbench, which has not changed since, took 307 to 490 s a run here and
+448 to 706 s in the run of commit d7b4142, which took 14,549 CPU seconds in all (13,492 at
+commit 69a1c3f). The testbench changes since then save about 8 % of a whole run, an
+estimate from single decks run outside CI: the steps testbench needs 6 % fewer Newton
+iterations, each over 4 % fewer transistors, and the cal testbench about a fifth less CPU
+time (`doc/design_notes.rst`). The rest of the difference is the machine. At the speed of
+the d7b4142 run, the whole run would take about 13,300 CPU seconds.
+
+The steps testbench is most of it. Its runs are held to a 10 ps step limit, because 12.5
+to 20 ps limits put steps 1.5 to 2.4 ps off a converged run, and each of its Newton
+iterations evaluates about 670 PSP transistors, half of them in mux16, in 4.0 to 4.6 ms.
 
 | Bench | Simulated | Time per run (s) | Runs in CI |
 |---|---|---|---|
-| steps | 42 ns, whole sampling path and the steps driver | 102 to 165 | 84 |
-| cal | 115 ns, front end and logic | 30 to 50 | 36 |
-| locate | 228 ns, whole circuit and logic | 448 to 706 | 4 |
-| power | 206 ns, whole circuit and logic | 489 | 1 |
-| hold | 35 ns | 18 to 29 | 4 |
-| trim | 22 runs of about 10 ns | 42 to 57 | 4 |
-| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 9 to 17 | 4, plus 4 for a fault |
+| steps | 40 ns, whole sampling path and the steps driver | 76 to 153 | 84 |
+| cal | 115 ns, front end and logic | 14 to 35 | 36 |
+| locate | 228 ns, whole circuit and logic | 307 to 490 | 4 |
+| power | 206 ns, whole circuit and logic | 337 | 1 |
+| hold | 35 ns | 12 to 17 | 4 |
+| trim | 22 runs of about 10 ns | 26 to 41 | 4 |
+| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 7 to 13 | 4, plus 4 for a fault |
 | logic | Icarus reset test and sequence check | 1 | 1 |
 
 Each time is the span from a run's deck to its log in the same CI run, in which every
