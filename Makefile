@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all norings setup test pytest signoff locate clean rings crossed comparator layout
+.PHONY: all norings setup test pytest signoff locate clean rings crossed comparator layout mismatch-seed
 
 all: rtl norings layout
 
@@ -88,3 +88,12 @@ comparator: all
 	@mkdir -p build
 	signoff sim signoff/casweep.toml kick dec --corner typ,slow_cold,fast_cold -j 2 \
 	  --out build/comparator | tee build/comparator.log
+
+# the steps bench's 40 mismatch samples at both slow corners on a seed of your choice
+SEED_CORNERS := slow_hot,slow_cold
+mismatch-seed: all
+	@test -n "$(SEED)" || { echo "mismatch-seed: give a seed, as in make mismatch-seed SEED=7"; exit 1; }
+	@mkdir -p build
+	signoff sim signoff/casweep.toml steps --corner $(SEED_CORNERS) --samples 40 --seed $(SEED) -j 2 \
+	  --out build/seed$(SEED) > build/seed$(SEED).log
+	$(PYTHON) -m casweep.mismatch build/seed$(SEED)/spec/steps | tee build/seed$(SEED).txt
