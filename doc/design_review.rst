@@ -236,3 +236,51 @@ read once more. Entries 17 to 22 below are its findings.
        README states it at the pin.
      - cal bench, driven through 200 ohm with no recovery wait, at every corner over 8
        samples; locate and power benches drive VTH through 200 ohm too
+
+Review of the drawn core
+------------------------
+
+The circuit with pi_core drawn and extracted was read as netlists, together with the
+steps, cal, hold and locate logs and waveforms of a whole CI run at every corner. It was
+also run on cases that the project had not used: a second set of 40 mismatch draws at
+slow_cold, and five other edge positions and shifts in the locate bench at slow_cold.
+Entries 23 to 25 below are its findings. None of them changes the plan for the parts of the
+specification that were still to be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The mismatch yield at slow_cold has no margin. 38 of 40 samples keep every step
+       within 25 ps on the project's fixed seeds and 38 of 40 on a second draw, with a
+       worst step error of 16.6 and 16.7 ps on average and a sigma of 3.9 and 3.6 ps. At
+       about 5 % failing samples another set of 40 draws misses the row about one time in
+       three. mux16 gives 6 to 7 ps of sigma against its 3 ps budget.
+     - serious
+     - Once the specification is complete, a mux16 with fewer gate levels on the data
+       path and larger data devices, drawn with the matching that it needs, and the
+       period-four pattern cut further. Until then the yield on another draw is recorded.
+     - step_mismatch_yield row at both slow corners on the fixed seeds; `make
+       mismatch-seed` on another seed, whose run is recorded in the README
+   * - 24
+     - The CPU ceiling was a fixed number on a machine whose speed varies. The same commit
+       took 10,265 CPU seconds in one run and 19,650 in another, so a ceiling of 14,000
+       fails on noise.
+     - serious
+     - CPU budgets are shares of the steps testbench's CPU time in the same run. The
+       model, the logic's bench, the flow and the last two faults take a fifth of it at
+       most.
+     - each testbench's CPU time per run and the whole run's CPU and wall time, recorded
+       in the README from one run
+   * - 25
+     - Figures made with pi_core extracted were labelled as schematic figures.
+     - minor
+     - Every figure says whether it comes from the model, the schematic, or the
+       schematic with pi_core extracted.
+     - README and datasheet
