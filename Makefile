@@ -88,3 +88,23 @@ comparator: all
 	@mkdir -p build
 	signoff sim signoff/casweep.toml kick dec --corner typ,slow_cold,fast_cold -j 2 \
 	  --out build/comparator | tee build/comparator.log
+
+# the steps bench at every corner on the schematic, beside the extracted pi_core of CI
+STEPS_SCHEMATIC := build/steps-schematic
+steps-schematic: rtl
+	@mkdir -p build
+	signoff sim signoff/casweep.toml steps --corner typ,slow_hot,slow_cold,fast_cold --schematic \
+	  --samples 0 -j 2 --out $(STEPS_SCHEMATIC) | tee $(STEPS_SCHEMATIC).log
+
+# every datasheet plot from one run's folder, for example RUN=build/signoff/casweep
+# The pi_core picture comes from make layout.
+RUN ?= build/signoff/casweep
+plots: setup
+	$(PYTHON) -m casweep.plots locate $(RUN)/spec/locate/typ doc/locate_typ.png
+	$(PYTHON) -m casweep.plots sweeps $(RUN) doc/sweeps_typ.png
+	$(PYTHON) -m casweep.plots steps $(RUN) $(STEPS_SCHEMATIC) doc/steps_corners.png
+	$(PYTHON) -m casweep.plots hold $(RUN) doc/hold_error.png
+	$(PYTHON) -m casweep.plots cal $(RUN) doc/cal_residual.png
+	$(PYTHON) -m casweep.plots model $(RUN) doc/model_error.png
+
+.PHONY: steps-schematic plots

@@ -31,7 +31,11 @@ option method=gear klu
 * against trtol 5 with a 10 ps limit, for about a fifth less CPU time.
 set xtrtol=7
 save done tick edge0 edge1 edge2 edge3 edge4 found
+save dec xdut.ckl xdut.xcore.ckc xdut.xcore.s xdut.xcore.hold xdut.xcore.root
 tran 5p 228n 0 20p
 wrdata locate.txt v(done) v(tick) v(edge0) v(edge1) v(edge2) v(edge3) v(edge4) v(found)
+* keep the sampling path for the datasheet's plot of both sweeps
+wrdata locate_samples.txt v(dec) v(xdut.ckl) v(xdut.xcore.ckc) v(xdut.xcore.s) v(xdut.xcore.hold)
++ v(xdut.xcore.root)
 .endc
 .end

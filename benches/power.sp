@@ -30,8 +30,10 @@ option method=gear klu
 * outputs or an average, and its default of 7 with a 20 ps limit moved the analog power by 0.1 % at typ
 * against trtol 5 with a 10 ps limit, for about a fifth less CPU time.
 set xtrtol=7
-save tick vdd vdd#branch
+save tick vdd vdd#branch xdut.ckl rst_n sweep dec
 tran 5p 206n 0 20p
 wrdata power.txt v(tick) v(vdd) i(vdd)
+* keep the logic's inputs for its gate-level power estimate
+wrdata power_logic.txt v(xdut.ckl) v(rst_n) v(sweep) v(dec)
 .endc
 .end

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from casweep import measure
+from casweep import logic_power, measure
 
 # The steps bench's clocks start at 0.5 ns. Sampling-clock edges before 1.5 ns are its
 # power-up glitch, and the step that follows the first edge after that was 3.7 to 21 ps
@@ -260,7 +260,19 @@ def power_figures(folder):
     inside = (time >= start) & (time <= stop)
     power = -waves["supply"][inside] * waves["current"][inside]
     energy = np.trapezoid(power, time[inside])
-    return {"sweep_ns": (stop - start) * 1e9, "analog_mw": energy / (stop - start) * 1e3}
+    figures = {"sweep_ns": (stop - start) * 1e9, "analog_mw": energy / (stop - start) * 1e3}
+
+    # Estimate the logic from its synthesised netlist, replayed on this run's inputs over the
+    # same sweep. The estimate has no clock tree, placed wires or glitches. A clock tree for
+    # the 62 flops at 500 MHz could add 0.1 to 0.3 mW, and wires 10 to 30 % of the switching
+    # power, which is under 0.1 mW here. OpenSTA adds the kit flops' unconditioned clock-pin
+    # power group on top of their conditioned ones, which counts the clock energy about twice
+    # (1.0 of the 2.0 mW at typ), so the figure is kept as an upper bound.
+    logic_time, logic_waves = measure.read_wrdata(folder / "power_logic.txt", logic_power.INPUTS)
+    figures["logic_mw"] = logic_power.logic_power_mw(folder, logic_time, logic_waves, level,
+                                                     start, stop)
+    figures["total_mw"] = figures["analog_mw"] + figures["logic_mw"]
+    return figures
 
 
 def trip_point(samples):

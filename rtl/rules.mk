@@ -30,3 +30,14 @@ rtl: $(RTL_BUILD)/casweep_cal_cosim.vvp
 $(RTL_BUILD)/casweep_cal_cosim.vvp: benches/cal_cosim.sv $(RTL_DIR)/casweep_cosim.sv $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s casweep_cal_cosim -o $@ $^
+
+# Synthesise the logic onto the kit's cells for the power bench's estimate
+SYNTH_LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+YOSYS         ?= yosys
+
+rtl: $(RTL_BUILD)/casweep_ctrl_gates.v
+
+$(RTL_BUILD)/casweep_ctrl_gates.v: $(RTL_DIR)/synth.tcl $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	SYNTH_LIBERTY=$(SYNTH_LIBERTY) SYNTH_SOURCES="$(RTL_SOURCES)" SYNTH_NETLIST=$@ \
+	  $(YOSYS) -q -l $(RTL_BUILD)/synth.log -c $(RTL_DIR)/synth.tcl

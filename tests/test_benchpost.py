@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from casweep import benchpost, measure
+from casweep import benchpost, logic_power, measure
 
 LOW, HIGH = 0.0, 1.2
 
@@ -74,12 +74,14 @@ def test_locate_without_a_second_sweep_fails(tmp_path):
 
 
 @pytest.mark.parametrize("current, expected_mw", [(-1e-3, 1.2), (-2.5e-3, 3.0)])
-def test_power_averages_between_two_ticks(tmp_path, current, expected_mw):
+def test_power_averages_between_two_ticks(tmp_path, monkeypatch, current, expected_mw):
     time = np.linspace(0, 100e-9, 10001)
     tick = logic_level(time, [0.8e-9, 1.0e-9, 30e-9, 70e-9])
     supply = np.full(time.size, HIGH)
     drawn = np.where((time > 30e-9) & (time < 70e-9), current, 5 * current)
     write_wrdata(tmp_path / "power.txt", time, [tick, supply, drawn])
+    write_wrdata(tmp_path / "power_logic.txt", time, [supply] * 4)
+    monkeypatch.setattr(logic_power, "logic_power_mw", lambda *arguments: 0.0)
     figures = benchpost.power_figures(tmp_path)
     assert figures["sweep_ns"] == pytest.approx(40.0, abs=0.05)
     assert figures["analog_mw"] == pytest.approx(expected_mw, rel=0.01)
