@@ -86,11 +86,30 @@ def testbench(initial, events, start_ps, stop_ps, vcd="activity.vcd"):
     lines.append("  initial begin")
     lines.append(f"    #{start_ps} $dumpfile(\"{vcd}\");")
     lines.append("    $dumpvars(0, power_replay.dut);")
-    lines.append(f"    #{stop_ps - start_ps} $display(\"power_replay: done=%b tick=%b\", done, tick);")
+    lines.append("    $display(\"power_replay: start tick=%b\", tick);")
+    lines.append(f"    #{stop_ps - start_ps} $display(\"power_replay: stop done=%b tick=%b\", done, tick);")
     lines.append("    $finish;")
     lines.append("  end")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
+
+
+def check_replay(output):
+    """The replayed netlist must be calibrated and finish one sweep inside the window.
+
+    Its tick leads the run's by the logic's 1 ns output budget, so it toggles once between
+    the run's two toggles.
+    """
+    start = re.findall(r"^power_replay: start tick=([01x])\s*$", output, flags=re.MULTILINE)
+    stop = re.findall(r"^power_replay: stop done=([01x]) tick=([01x])\s*$", output, flags=re.MULTILINE)
+    if len(start) != 1 or len(stop) != 1:
+        raise ToolError("the replay printed no tick at the window's start and stop")
+    done, tick = stop[0]
+    if done != "1":
+        raise ToolError("the gate netlist had not finished calibration in the sweep window")
+    if "x" in (start[0], tick) or start[0] == tick:
+        raise ToolError(f"the gate netlist's tick went from {start[0]} to {tick} over the "
+                        "sweep window, one toggle expected")
 
 
 def total_power_w(report):
@@ -165,8 +184,7 @@ def logic_power_mw(folder, time, waves, level, start, stop, netlist=NETLIST):
     run_tool(["iverilog", "-g2012", "-gno-specify", "-o", "power_replay.vvp", "power_replay.v",
               str(netlist)] + [str(model) for model in models], folder, "iverilog")
     replay = run_tool(["vvp", "-n", "power_replay.vvp"], folder, "vvp")
-    if "power_replay: done=1" not in replay:
-        raise ToolError("the gate netlist had not finished calibration in the sweep window")
+    check_replay(replay)
     if not (folder / "activity.vcd").is_file():
         raise ToolError("the replay wrote no activity.vcd")
 

@@ -90,7 +90,24 @@ def test_testbench_dumps_only_the_window():
     assert "reg rst_n = 1'b0;" in bench and "reg sweep = 1'b1;" in bench
     assert "#1000 ckl = 1'b1;" in bench and "#500 rst_n = 1'b1;" in bench
     assert "#7000" not in bench
-    assert "#1500 $dumpfile" in bench and "#2500 $display" in bench
+    assert "#1500 $dumpfile" in bench and "#2500 $display(\"power_replay: stop" in bench
+
+
+@pytest.mark.parametrize("start, done, tick", [("0", "1", "1"), ("1", "1", "0")])
+def test_replay_with_one_tick_and_done_passes(start, done, tick):
+    logic_power.check_replay(f"power_replay: start tick={start}\npower_replay: stop done={done} tick={tick}\n")
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "power_replay: start tick=0\n",
+    "power_replay: start tick=0\npower_replay: stop done=0 tick=1\n",
+    "power_replay: start tick=1\npower_replay: stop done=1 tick=1\n",
+    "power_replay: start tick=x\npower_replay: stop done=1 tick=1\n",
+])
+def test_replay_without_a_sweep_fails(output):
+    with pytest.raises(logic_power.ToolError):
+        logic_power.check_replay(output)
 
 
 def test_clock_period_inside_the_window():
@@ -117,11 +134,16 @@ def test_missing_netlist_fails(tmp_path):
                                    netlist=tmp_path / "none.v")
 
 
-def replay_case(period):
-    """Reset released at 5 ns, a sweep with dec toggling every 3.7 ns, out to 200 ns."""
-    time = np.arange(0, 200e-9, 5e-12)
-    waves = {"ckl": square(time, period, 1e-9), "rst_n": np.where(time > 5e-9, HIGH, 0.0),
-             "sweep": np.full(time.size, HIGH), "dec": square(time, 7.4e-9, 0.3e-9)}
+def replay_case(scale):
+    """Reset released at 5 ns and a sweep with dec toggling every 3.7 ns, all times scaled.
+
+    The netlist's tick toggles at 131, 195 and 259 ns when the scale is 1.
+    """
+    time = np.arange(0, 520e-9 * scale, 5e-12)
+    waves = {"ckl": square(time, 2e-9 * scale, 1e-9 * scale),
+             "rst_n": np.where(time > 5e-9 * scale, HIGH, 0.0),
+             "sweep": np.full(time.size, HIGH),
+             "dec": square(time, 7.4e-9 * scale, 0.3e-9 * scale)}
     return time, waves
 
 
@@ -133,15 +155,22 @@ def netlist():
 
 
 def test_replay_power_scales_with_the_clock(tmp_path, netlist):
-    # The flops' clock pins carry most of the power, so half the clock rate roughly halves it.
+    # Every input slowed by half halves every activity, so the power halves but for leakage.
     powers = []
-    for period in (2e-9, 4e-9):
-        folder = tmp_path / f"period{period * 1e9:.0f}"
+    for scale in (1, 2):
+        folder = tmp_path / f"scale{scale}"
         folder.mkdir()
-        time, waves = replay_case(period)
-        powers.append(logic_power.logic_power_mw(folder, time, waves, HIGH / 2, 100e-9, 196e-9))
+        time, waves = replay_case(scale)
+        powers.append(logic_power.logic_power_mw(folder, time, waves, HIGH / 2,
+                                                 140e-9 * scale, 250e-9 * scale))
     assert 0.5 < powers[0] < 5.0
-    assert powers[1] / powers[0] == pytest.approx(0.5, abs=0.1)
+    assert powers[1] / powers[0] == pytest.approx(0.5, abs=0.02)
+
+
+def test_replay_outside_a_sweep_fails(tmp_path, netlist):
+    time, waves = replay_case(1)
+    with pytest.raises(logic_power.ToolError, match="one toggle expected"):
+        logic_power.logic_power_mw(tmp_path, time, waves, HIGH / 2, 140e-9, 190e-9)
 
 
 def test_power_figures_add_the_logic_to_the_analog_part(tmp_path, monkeypatch):
