@@ -235,6 +235,7 @@ def steps_plot(run, schematic_run, target):
         axis.set_title(corner, fontsize=9)
     for axis in axes[1]:
         axis.set_xlabel("step")
+        axis.set_xticks(range(0, 16, 3))
     for axis in axes[:, 0]:
         axis.set_ylabel("step (ps)")
     axes[0, 0].legend(fontsize=8)

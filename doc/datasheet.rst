@@ -258,7 +258,7 @@ stretch are printed and gate nothing.
    * - on-chip variation derate applied to the slack below
      - at least 5
      - not yet measured in the run named above
-     - %
+     - \%
      - typ
      - flow
    * - setup slack, slow corner
@@ -317,8 +317,10 @@ Every plot below is written by ``make plots RUN=FOLDER`` from the folder of a wh
 signoff run (``build/signoff/casweep`` after ``signoff run``), except the pi_core layout,
 which ``make layout`` draws. The steps plot also reads the schematic steps that
 ``make steps-schematic`` writes to ``build/steps-schematic``. Each plot's title names its
-testbench, corner and netlist. The versions shown here come from single-bench runs of the
-circuit of commit e6f2fa1 with ``signoff sim``.
+testbench, corner and netlist. The versions shown here come from ``signoff sim`` runs of
+one testbench at a time on the circuit of commit e6f2fa1, whose figures equal those of the
+CI run above: locate at typ, steps with pi_core extracted and ``make steps-schematic`` at
+the four corners, and hold and cal with their eight mismatch samples at the four corners.
 
 Both sweeps of the locate testbench at typical are shown below against the sampling
 instant, which is the switch node seen in equivalent time. The edge is moved 250 ps later
@@ -341,7 +343,10 @@ mismatch sample of the cal testbench at the four corners.
 
 .. image:: cal_residual.png
 
-The model's error in the located shift against the edge position is written to
-``model_error.png`` from the model testbench's ``prediction.csv`` at typical.
+The model testbench has not run yet, so its plot of the located-shift error against the
+edge position (``model_error.png``, from the testbench's ``prediction.csv`` at typical) is
+not shown.
+
+pi_core is drawn by a klayout.db script with the kit's PCells. Its layout is shown below.
 
 .. image:: pi_core_layout.png
