@@ -46,7 +46,7 @@ Reading EDGE
    E2 as ((E2 - E1 + 16) mod 32 - 16) steps of 62.5 ps. A reset can move the origin, so you
    must never compare readings from before and after a reset.
 
-DEC is the raw comparator decision of each strobe and is intended for test.
+DEC is the raw comparator decision of each strobe.
 
 Pins
 ----
