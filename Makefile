@@ -97,3 +97,8 @@ mismatch-seed: all
 	signoff sim signoff/casweep.toml steps --corner $(SEED_CORNERS) --samples 40 --seed $(SEED) -j 2 \
 	  --out build/seed$(SEED) > build/seed$(SEED).log
 	$(PYTHON) -m casweep.mismatch build/seed$(SEED)/spec/steps | tee build/seed$(SEED).txt
+
+# casweep_ctrl through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
