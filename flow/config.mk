@@ -8,7 +8,8 @@ CASWEEP_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 CASWEEP_FLOW := $(CASWEEP_ROOT)/flow
 
 export VERILOG_FILES = $(addprefix $(CASWEEP_ROOT)/rtl/,casweep_ctrl.sv casweep_reset_sync.sv \
-                         casweep_sync.sv casweep_cal.sv casweep_position.sv casweep_search.sv)
+                         casweep_sync.sv casweep_cal.sv casweep_position.sv casweep_search.sv \
+                         casweep_late_select.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE      = $(CASWEEP_FLOW)/constraint.sdc
 
@@ -30,10 +31,19 @@ export FASTROUTE_TCL = $(CASWEEP_FLOW)/fastroute.tcl
 # Clock tree within the kit's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_8 sg13g2_buf_16
+
+# Repair after the tree in a hook of our own
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(CASWEEP_FLOW)/post_cts.tcl
 
 # Margins over the derated sign-off timing
 export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN  = 0.05
+export HOLD_SLACK_MARGIN  = 0.1
+
+# Fix hold on dec with buffers only
+# A delay cell sized at the fast corner takes more than dec's setup window at the slow one.
+export DONT_USE_CELLS += sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
 export TNS_END_PERCENT    = 100
 
 # Fill without decaps

@@ -4,7 +4,6 @@ current_design casweep_ctrl
 
 # Logic clock from sampclk
 create_clock -name ckl -period 2.0 [get_ports ckl]
-set_clock_uncertainty 0.05 [get_clocks ckl]
 set_clock_transition 0.1 [get_clocks ckl]
 
 # Drive and load at the analog boundary

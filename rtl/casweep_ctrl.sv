@@ -23,6 +23,7 @@ module casweep_ctrl (
   logic       stepping;
   logic [4:0] position;
   logic       decision;
+  (* keep *) logic search_decision;
 
   casweep_reset_sync reset_sync (
     .clk      (ckl),
@@ -40,11 +41,16 @@ module casweep_ctrl (
   // Capture the comparator on the falling clock, which comes with the next sample
   // At the slow corners the latch resolves 530 to 730 ps after its strobe, later than the
   // rising clock, so it is read at the start of the next sample instead.
+  // The search takes its own copy, which halves the load on each register. keep stops
+  // synthesis from merging the two.
   always_ff @(negedge ckl or negedge reset_n)
-    if (!reset_n)
-      decision <= 1'b0;
-    else
-      decision <= dec;
+    if (!reset_n) begin
+      decision        <= 1'b0;
+      search_decision <= 1'b0;
+    end else begin
+      decision        <= dec;
+      search_decision <= dec;
+    end
 
   casweep_cal calibration (
     .clk      (ckl),
@@ -72,7 +78,7 @@ module casweep_ctrl (
     .clk           (ckl),
     .rst_n         (reset_n),
     .active        (stepping),
-    .decision      (decision),
+    .decision      (search_decision),
     .position      (position),
     .edge_position (edge_position),
     .found         (found),

@@ -9,7 +9,8 @@ from cocotb_tools.runner import get_runner
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "rtl" / "cocotb"
 SOURCES = [ROOT / "rtl" / name for name in ("casweep_ctrl.sv", "casweep_reset_sync.sv", "casweep_sync.sv",
-                                            "casweep_cal.sv", "casweep_position.sv", "casweep_search.sv")]
+                                            "casweep_cal.sv", "casweep_position.sv", "casweep_search.sv",
+                                            "casweep_late_select.sv")]
 TESTS = ("calibration_range", "calibration_noise", "sweeps_and_shifts", "no_edge", "sweep_paused",
          "reset_mid_sweep")
 
