@@ -9,7 +9,7 @@ CASWEEP_FLOW := $(CASWEEP_ROOT)/flow
 
 export VERILOG_FILES = $(addprefix $(CASWEEP_ROOT)/rtl/,casweep_ctrl.sv casweep_reset_sync.sv \
                          casweep_sync.sv casweep_cal.sv casweep_position.sv casweep_search.sv \
-                         casweep_late_select.sv)
+                         casweep_late_select.sv casweep_capture.sv)
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE      = $(CASWEEP_FLOW)/constraint.sdc
 
@@ -23,6 +23,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export DIE_AREA  = 0 0 140 140
 export CORE_AREA = 20 20 120 120
 export PLACE_DENSITY = 0.35
+export GPL_TIMING_DRIVEN = 0
 
 # Tracks on the cells' grid, and lighter routing derates
 export MAKE_TRACKS   = $(CASWEEP_FLOW)/make_tracks.tcl
@@ -35,11 +36,12 @@ export CTS_BUF_LIST     = sg13g2_buf_8 sg13g2_buf_16
 
 # Repair after the tree in a hook of our own
 export SKIP_CTS_REPAIR_TIMING = 1
+export SKIP_INCREMENTAL_REPAIR = 1
 export POST_CTS_TCL = $(CASWEEP_FLOW)/post_cts.tcl
 
 # Margins over the derated sign-off timing
 export SETUP_SLACK_MARGIN = 0.05
-export HOLD_SLACK_MARGIN  = 0.1
+export HOLD_SLACK_MARGIN  = 0.05
 
 # Fix hold on dec with buffers only
 # A delay cell sized at the fast corner takes more than dec's setup window at the slow one.

@@ -6,6 +6,12 @@
 repair_timing_helper -setup
 repair_timing_helper -hold -allow_setup_violations
 
+# Size the hold buffers for setup, keeping every one of them
+# dec's window at the slow corner is only about 120 ps wide, and the hold repair's buf_1
+# cells leave its setup a few ps short.
+repair_timing_helper -setup -skip_buffer_removal
+repair_timing_helper -hold -allow_setup_violations
+
 # Collect the buffers and delay cells between the dec port and its registers
 proc dec_buffers {} {
   set buffers {}

@@ -23,7 +23,8 @@ module casweep_ctrl (
   logic       stepping;
   logic [4:0] position;
   logic       decision;
-  (* keep *) logic search_decision;
+  logic       search_decision;
+  logic       lowest_decision;
 
   casweep_reset_sync reset_sync (
     .clk      (ckl),
@@ -40,17 +41,29 @@ module casweep_ctrl (
 
   // Capture the comparator on the falling clock, which comes with the next sample
   // At the slow corners the latch resolves 530 to 730 ps after its strobe, later than the
-  // rising clock, so it is read at the start of the next sample instead.
-  // The search takes its own copy, which halves the load on each register. keep stops
-  // synthesis from merging the two.
-  always_ff @(negedge ckl or negedge reset_n)
-    if (!reset_n) begin
-      decision        <= 1'b0;
-      search_decision <= 1'b0;
-    end else begin
-      decision        <= dec;
-      search_decision <= dec;
-    end
+  // rising clock, so it is read at the start of the next sample instead. Calibration, the
+  // search's lowest-position select and the rest of the search each take a copy of their
+  // own, so that no copy drives more than seven loads.
+  casweep_capture decision_capture (
+    .clk   (ckl),
+    .rst_n (reset_n),
+    .d     (dec),
+    .q     (decision)
+  );
+
+  casweep_capture search_capture (
+    .clk   (ckl),
+    .rst_n (reset_n),
+    .d     (dec),
+    .q     (search_decision)
+  );
+
+  casweep_capture lowest_capture (
+    .clk   (ckl),
+    .rst_n (reset_n),
+    .d     (dec),
+    .q     (lowest_decision)
+  );
 
   casweep_cal calibration (
     .clk      (ckl),
@@ -75,14 +88,15 @@ module casweep_ctrl (
   );
 
   casweep_search search (
-    .clk           (ckl),
-    .rst_n         (reset_n),
-    .active        (stepping),
-    .decision      (search_decision),
-    .position      (position),
-    .edge_position (edge_position),
-    .found         (found),
-    .tick          (tick)
+    .clk             (ckl),
+    .rst_n           (reset_n),
+    .active          (stepping),
+    .decision        (search_decision),
+    .lowest_decision (lowest_decision),
+    .position        (position),
+    .edge_position   (edge_position),
+    .found           (found),
+    .tick            (tick)
   );
 
 endmodule

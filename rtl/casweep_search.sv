@@ -6,6 +6,7 @@ module casweep_search (
   input  logic       rst_n,
   input  logic       active,
   input  logic       decision,
+  input  logic       lowest_decision,
   input  logic [4:0] position,
   output logic [4:0] edge_position,
   output logic       found,
@@ -51,7 +52,7 @@ module casweep_search (
   assign crossed_if_zero  = !starting && crossed;
 
   casweep_late_select #(.WIDTH(5)) lowest_select (
-    .select (decision),
+    .select (lowest_decision),
     .one    (lowest_if_rising),
     .zero   (lowest),
     .out    (lowest_next)

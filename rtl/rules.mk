@@ -4,7 +4,7 @@ RTL_DIR       := rtl
 RTL_BUILD     := build/rtl
 RTL_SOURCES   := $(addprefix $(RTL_DIR)/,casweep_ctrl.sv casweep_reset_sync.sv casweep_sync.sv \
                    casweep_cal.sv casweep_position.sv casweep_search.sv \
-                   casweep_late_select.sv)
+                   casweep_late_select.sv casweep_capture.sv)
 STEPS_SOURCES := $(addprefix $(RTL_DIR)/,casweep_position.sv)
 IVERILOG      ?= iverilog
 

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "rtl" / "cocotb"
 SOURCES = [ROOT / "rtl" / name for name in ("casweep_ctrl.sv", "casweep_reset_sync.sv", "casweep_sync.sv",
                                             "casweep_cal.sv", "casweep_position.sv", "casweep_search.sv",
-                                            "casweep_late_select.sv")]
+                                            "casweep_late_select.sv", "casweep_capture.sv")]
 TESTS = ("calibration_range", "calibration_noise", "sweeps_and_shifts", "no_edge", "sweep_paused",
          "reset_mid_sweep")
 

@@ -7,7 +7,7 @@ build=build/rtl/tb
 mkdir -p "$build"
 
 sources=(rtl/casweep_ctrl.sv rtl/casweep_reset_sync.sv rtl/casweep_sync.sv rtl/casweep_cal.sv
-         rtl/casweep_position.sv rtl/casweep_search.sv rtl/casweep_late_select.sv)
+         rtl/casweep_position.sv rtl/casweep_search.sv rtl/casweep_late_select.sv rtl/casweep_capture.sv)
 
 # Build both tests
 echo "reset_test.sh: building with $(iverilog -V 2>&1 | head -n 1)"
