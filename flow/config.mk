@@ -31,7 +31,7 @@ export FASTROUTE_TCL = $(CASWEEP_FLOW)/fastroute.tcl
 
 # Clock tree within the kit's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 50
 export CTS_BUF_LIST     = sg13g2_buf_8 sg13g2_buf_16
 
 # Repair after the tree in a hook of our own
