@@ -117,3 +117,8 @@ plots: setup
 	$(PYTHON) -m casweep.plots model $(RUN) doc/model_error.png
 
 .PHONY: steps-schematic plots
+
+# casweep_ctrl through the stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
