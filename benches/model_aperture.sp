@@ -47,7 +47,7 @@ xdl decb dec vdd vss sg13g2_buf_2
 .control
 set num_threads=1
 option method=gear reltol=1e-4 noopiter
-save v(s) v(ckc) v(hold)
+save v(s) v(ckc) v(hold) v(vdd)
 
 * find the divider phase
 * The divider starts in either state, so the levels are placed from its first edge, as in

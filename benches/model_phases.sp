@@ -50,8 +50,10 @@ aout [code0 code1 code2 code0 code1 code2 code2] [sele0 sele1 sele2 selo0 selo1 
 .control
 set num_threads=1
 option method=trap klu
+* Take the trapezoidal rule at a 20 ps step limit. Against a run at 10 ps no phase delay moved
+* by more than 0.35 ps at typ.
 save xclk.p0 xdut.xcore.xmux.ye xdut.xcore.xmux.yo xdut.xcore.y xdut.xcore.s xdut.xcore.root xdut.xcore.xmux.le0 xdut.xcore.xmux.le1 xdut.xcore.xmux.le2 xdut.xcore.xmux.lo0 xdut.xcore.xmux.lo1 xdut.xcore.xmux.lo2
-tran 5p STOP_NS 0 STEP_PS
+tran 5p STOP_NS 0 20p
 wrdata phases.txt v(xclk.p0) v(xdut.xcore.xmux.ye) v(xdut.xcore.xmux.yo) v(xdut.xcore.y) v(xdut.xcore.s) v(xdut.xcore.root) v(xdut.xcore.xmux.le0) v(xdut.xcore.xmux.le1) v(xdut.xcore.xmux.le2) v(xdut.xcore.xmux.lo0) v(xdut.xcore.xmux.lo1) v(xdut.xcore.xmux.lo2)
 .endc
 .end

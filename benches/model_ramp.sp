@@ -30,9 +30,13 @@ xdut ck0 ck90 ck180 ck270 sw vth rst_n sweep done cal_sat edge0 edge1 edge2 edge
 .control
 set num_threads=1
 option method=trap klu
-TOLERANCE
+* relax the truncation tolerance
+* ngspice lowers trtol to 1 in any deck with XSPICE devices. At 7 and a 10 ps step limit no
+* instant moved by more than 0.9 ps at typ against a run at trtol 1, for about a quarter less
+* CPU time. A 20 ps limit moved them by up to 1.9 ps at trtol 1 and by 8.5 ps at trtol 7.
+set xtrtol=7
 save xclk.p0 xdut.xcore.s xdut.xcore.ckc xdut.xcore.y xdut.xcore.hold xdut.xcore.root xdut.xcore.xmux.le0 xdut.xcore.xmux.le1 xdut.xcore.xmux.le2 xdut.xcore.xmux.lo0 xdut.xcore.xmux.lo1 xdut.xcore.xmux.lo2 done
-tran 5p STOP_NS 0 STEP_PS
+tran 5p STOP_NS 0 10p
 wrdata ramp.txt v(xclk.p0) v(xdut.xcore.s) v(xdut.xcore.ckc) v(xdut.xcore.y) v(xdut.xcore.hold) v(xdut.xcore.root) v(xdut.xcore.xmux.le0) v(xdut.xcore.xmux.le1) v(xdut.xcore.xmux.le2) v(xdut.xcore.xmux.lo0) v(xdut.xcore.xmux.lo1) v(xdut.xcore.xmux.lo2) v(done)
 .endc
 .end

@@ -33,10 +33,12 @@ SAWTOOTH_RISE_S = 1.85e-9
 SAWTOOTH_FALL_S = 0.15e-9
 SAWTOOTH_START_S = 0.3e-9
 SLOPE_V_PER_S = (RAMP_HIGH_V - RAMP_LOW_V) / SAWTOOTH_RISE_S
-# Samples closer than this to the sawtooth's return are not read: th settles from the
-# return for the first, and the return begins inside the aperture of the last.
-AFTER_RETURN_S = 0.5e-9
-BEFORE_RETURN_S = 0.1e-9
+# Samples whose s edge lies closer than this to the sawtooth's return are not read. th was
+# still settling from the return 0.45 ns after it at typ, and the return starts inside the
+# aperture of an s edge 50 ps before it. Of positions p and p + 16, which lie 1 ns apart on
+# the sawtooth, at least one falls between the two.
+AFTER_RETURN_S = 0.6e-9
+BEFORE_RETURN_S = 0.15e-9
 
 SEED = 1
 SHIFT_250_PS = 250.0
@@ -358,11 +360,27 @@ def write_deck(template, folder, name, replacements=None):
         if key not in text:
             raise BenchError(f"{template} has no {key}")
         text = text.replace(key, value)
-    text = text.replace("$ROOT", str(Path.cwd()))
+    text = inline_includes(text)
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join([lines[0], f".include {os.environ['SIGNOFF_HEADER']}",
                                f".include {os.environ['SIGNOFF_NETLIST']}", text, ""]))
     return deck
+
+
+def inline_includes(text):
+    """The deck with the project's includes read in and $ROOT set to the project's folder,
+    because d_cosim takes its image's path as it stands."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute():
+            path = Path(match.group(1))
+            if not path.is_file():
+                raise BenchError(f"no include file {path}")
+            lines.append(inline_includes(path.read_text()))
+        else:
+            lines.append(line.replace("$ROOT", str(Path.cwd())))
+    return "\n".join(lines)
 
 
 def run_deck(deck, folder):
@@ -398,7 +416,7 @@ def environment(name):
 def block_parameters(folder, typical):
     """Parameters of one corner from the block decks, with the held-error table at typ."""
     deck = write_deck("benches/model_phases.sp", folder, "phases",
-                      {"STOP_NS": "23n", "STEP_PS": "20p"})
+                      {"STOP_NS": "23n"})
     run_deck(deck, folder)
     delays, common = phases_figures(folder)
     offset, errors = phase_parameters(delays)
@@ -426,15 +444,16 @@ def block_parameters(folder, typical):
 def whole_circuit(folder, parameters, table):
     """The 16 instants of the whole circuit on the sawtooth, and their errors against the model."""
     deck = write_deck("benches/model_ramp.sp", folder, "ramp",
-                      {"SAWTOOTH": sawtooth_pulse(), "STOP_NS": "134n", "STEP_PS": "20p",
-                       "TOLERANCE": "set xtrtol=7"})
+                      {"SAWTOOTH": sawtooth_pulse(), "STOP_NS": "134n"})
     run_deck(deck, folder)
     time, waves = measure.read_wrdata(folder / "ramp.txt", RAMP_COLUMNS + ["done"])
     level = waves["reference"].max() / 2
     done = measure.crossings(time, waves["done"], level)
     if done.size == 0:
         raise BenchError("calibration never set done in the whole circuit")
-    samples = ramp_samples(time, waves, level, table, done[0])
+    # The switch-node path idles through calibration, so its first sample after DONE only
+    # settles its bootstrap and is left out, as in the cal testbench.
+    samples = ramp_samples(time, waves, level, table, done[0] + benchpost.SAMPLE_PERIOD_S)
     circuit = circuit_instants_ps(samples, measure.crossings(time, waves["reference"], level))
     instants = model.sampling_instant_ps(parameters, np.arange(model.PHASES))
     errors = instant_errors_ps(instants, circuit)

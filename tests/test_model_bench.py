@@ -293,3 +293,19 @@ def test_prediction_file_has_one_row_per_edge_and_shift(tmp_path):
     lines = path.read_text().splitlines()
     assert lines[0] == "edge_ps,shift_ps,error_ps"
     assert lines[1:] == ["0,250,0", "1,250,62.5", "0,-250,-62.5", "1,-250,0"]
+
+
+# decks
+
+def test_includes_are_read_in_with_the_project_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "logic.inc").write_text('.model logic d_cosim sim_args=["$ROOT/build/a.vvp"]\n')
+    text = bench.inline_includes("* deck\n.include logic.inc\n.include /abs/header.spice\n")
+    assert f'sim_args=["{tmp_path}/build/a.vvp"]' in text
+    assert ".include /abs/header.spice" in text
+
+
+def test_a_missing_include_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(bench.BenchError, match="missing.inc"):
+        bench.inline_includes(".include missing.inc\n")
