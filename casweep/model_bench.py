@@ -11,8 +11,9 @@ import numpy as np
 from casweep import benchpost, measure, model
 
 CLOCK_PERIOD_PS = 1000.0
-SETTLE_S = 1.0e-9
+SETTLE_S = 0.9e-9
 CLEAN_S = 0.3e-9
+HALF_TO_Y_S = 0.5e-9
 STROBE_EARLY_S = 10e-12
 HALVES = ("even", "odd")
 PHASES_COLUMNS = ["reference", "even", "odd", "y", "s", "root"] + \
@@ -78,51 +79,53 @@ def settled_edges(edges, settle_s=SETTLE_S):
 
 
 def half_delays_ps(edges, reference_edges):
-    """Median delay of each code's settled edges from the last reference edge before them,
-    taken modulo the clock period; every one of the 8 codes must have an edge."""
+    """Delay of each code's last settled edge from the last reference edge before it, taken
+    modulo the clock period; every one of the 8 codes must have an edge.
+
+    The last edge is taken because it lies furthest from power-up, which still moved the
+    first code's delay by 3 ps at slow_cold.
+    """
     reference_edges = np.asarray(reference_edges, dtype=float)
     delays = {}
-    for edge, code in edges:
+    for edge, code in sorted(edges):
         earlier = reference_edges[reference_edges <= edge]
-        if earlier.size == 0:
-            continue
-        delays.setdefault(code, []).append(np.mod((edge - earlier[-1]) * 1e12, CLOCK_PERIOD_PS))
+        if earlier.size:
+            delays[code] = float(np.mod((edge - earlier[-1]) * 1e12, CLOCK_PERIOD_PS))
     missing = [code for code in range(8) if code not in delays]
     if missing:
         raise BenchError(f"no settled edge for code {', '.join(map(str, missing))}")
-    result = []
-    for code in range(8):
-        values = np.array(delays[code])
-        # keep a delay that wraps near the period next to its neighbours
-        values = values[0] + wrap_ps(values - values[0])
-        result.append(float(np.median(values)))
-    return result
+    return [delays[code] for code in range(8)]
 
 
 def common_delays_ps(time, waves, level, clean):
-    """Median delay from the selected half's rise to the next rise of s, per half.
+    """Delay from the selected half's rise to the rise of s that it clocks, per half.
 
-    clean maps each half to its edges that no select change disturbs. Such an edge need not
-    have settled to its code's phase, because this delay runs from the half's output on.
-    The root is read at the rise of y that precedes s, because at the slow corners it
-    switches again before s rises.
+    It is the median delay from a clean rise of the half to the rise of y that follows,
+    over every rise of y while the root selects that half, plus the median delay from y to
+    s over the samples through that half. clean maps each half to its rises that no select
+    change disturbs, which need not have settled to their code's phase. The root is read at
+    the rise of y, because at the slow corners it switches again before s rises.
     """
     y_rises = measure.crossings(time, waves["y"], level)
-    delays = {half: [] for half in HALVES}
+    to_y = {half: [] for half in HALVES}
+    to_s = {half: [] for half in HALVES}
+    halves = {}
+    for rise in y_rises:
+        half = "odd" if np.interp(rise, time, waves["root"]) > level else "even"
+        halves[rise] = half
+        edges = np.array([edge for edge, _ in clean[half]])
+        edges = edges[(edges < rise) & (edges > rise - HALF_TO_Y_S)]
+        if edges.size:
+            to_y[half].append((rise - edges[-1]) * 1e12)
     for moment in measure.crossings(time, waves["s"], level):
         before = y_rises[y_rises < moment]
-        if before.size == 0:
-            continue
-        half = "odd" if np.interp(before[-1], time, waves["root"]) > level else "even"
-        edges = np.array([edge for edge, _ in clean[half]])
-        edges = edges[(edges < before[-1]) & (edges > before[-1] - CLOCK_PERIOD_PS * 0.5e-12)]
-        if edges.size:
-            delays[half].append((moment - edges[-1]) * 1e12)
+        if before.size:
+            to_s[halves[before[-1]]].append((moment - before[-1]) * 1e12)
     for half in HALVES:
-        if len(delays[half]) < 2:
-            raise BenchError(f"{len(delays[half])} settled samples through the {half} half, "
-                             "two needed")
-    return {half: float(np.median(delays[half])) for half in HALVES}
+        if len(to_y[half]) < 2 or len(to_s[half]) < 2:
+            raise BenchError(f"{len(to_y[half])} clean rises and {len(to_s[half])} samples "
+                             f"through the {half} half, two of each needed")
+    return {half: float(np.median(to_y[half]) + np.median(to_s[half])) for half in HALVES}
 
 
 def phase_parameters(delays_ps):

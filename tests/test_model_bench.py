@@ -119,6 +119,14 @@ def test_half_delays_take_each_code_after_its_reference():
     assert bench.half_delays_ps(reordered, reference)[7] == pytest.approx(40, abs=1e-6)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_half_delays_take_the_last_edge_of_a_code(order):
+    reference = np.arange(20) * 1e-9
+    edges = [(code * 1e-9 + 100e-12, code) for code in range(8)]
+    edges += [(12e-9 + 103e-12, 3)]
+    assert bench.half_delays_ps(edges[::order], reference)[3] == pytest.approx(103, abs=1e-6)
+
+
 def test_half_delays_need_every_code():
     reference = np.arange(20) * 1e-9
     edges = [(code * 1e-9 + 100e-12, code) for code in range(7)]
