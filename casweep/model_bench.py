@@ -474,12 +474,16 @@ def write_prediction(path, prediction):
                 output.write(f"{edge:g},{shift:g},{error:g}\n")
 
 
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["--sweeps"]):
+        print("usage: python3 -m casweep.model_bench [--sweeps]", file=sys.stderr)
+        return 2
+    sweeps_only = argv[1:] == ["--sweeps"]
     folder = Path(environment("SIGNOFF_DIR"))
     corner = environment("SIGNOFF_CORNER")
     environment("SIGNOFF_HEADER")
     environment("SIGNOFF_NETLIST")
-    typical = corner == "typ"
+    typical = corner == "typ" and not sweeps_only
     progress(f"block simulations at {corner}")
     parameters, figures, table = block_parameters(folder, typical)
 
@@ -499,6 +503,8 @@ def main():
     if typical:
         progress("whole circuit on the sawtooth")
         figures.update(whole_circuit(folder, parameters, table))
+    elif sweeps_only:
+        progress("predictions only, the whole-circuit comparison is the model bench's")
     else:
         progress(f"no whole-circuit comparison at {corner}, it is judged at typ only")
     for name, value in figures.items():
@@ -508,7 +514,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (measure.MeasureError, model.ModelError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -472,3 +472,63 @@ pi_core mismatch
   under one fixed name in the temporary folder, so one build stopped and the fault was
   simulated on the unpatched layout. ``make layout`` now gives each build its own
   temporary folder.
+
+Logic timing in the stock flow
+------------------------------
+
+Every figure below is from `make flow` (one thread, OR_SEED 1), timed at the slow and the
+fast corner with a 5 % derate.
+
+- The stock flow left -0.37 ns of setup and -0.17 ns of hold at the slow corner. DEC is
+  captured on the falling CKL, so every path from its capture register into the registers
+  of the rising CKL has half a period. DEC's own input path has a window of about 120 ps
+  at the slow corner, between its hold (DEC may change 0.2 ns after the edge, while the
+  clock tree delays the capturing register's clock by about 0.4 ns) and its setup (DEC is
+  valid 150 ps before the edge).
+- The trim and search registers now work out their next value for either decision from
+  registers alone, and DEC only selects between the two in a multiplexer that is kept as a
+  level of its own (casweep_late_select). The position paired with each decision is a
+  register of its own. Setup at the slow corner went to -0.14 and then -0.017 ns.
+- The stock repair inserts no hold buffer while any setup path fails, so DEC kept its hold
+  miss. flow/post_cts.tcl repairs hold with setup misses allowed and keeps the buffers on
+  DEC through routing.
+- Yosys merged the copies of the capture register that the search and calibration were
+  given, although their wires were marked keep, and the one register drove 12 loads
+  through a buffer. Each user now has a capture register in a module of its own
+  (casweep_capture), kept as a level of its own.
+- The hold repair's smallest buffers left DEC's setup 9 ps short at the slow corner. A
+  setup repair that removes no buffer now follows the hold repair and sizes them, which
+  gives +8 ps.
+- Timing-driven global placement inserted a buffer behind a capture register, and the
+  repair after global routing failed on the kept buffers of DEC (RSZ-3009). Both are off
+  (GPL_TIMING_DRIVEN 0, SKIP_INCREMENTAL_REPAIR 1).
+- The clock tree's root buffer drove 16 leaf buffers against the kit's fanout limit of 8.
+  With a buffer every 50 um (CTS_BUF_DISTANCE) the tree has another level, and the setup
+  slack at the slow corner is +2.3 ps.
+
+Model bench
+-----------
+
+- The series capacitors of sa_latch's trim chains leave nodes without a DC path, which
+  .noise needs. The noise deck sets rshunt to 1e12 ohm.
+- The whole circuit on the sawtooth moved its instants by up to 1.9 ps at a 20 ps step
+  limit and by 8.5 ps with the truncation tolerance at 7 as well, against a run at 10 ps
+  with ngspice's own tolerance. It runs at 10 ps with the tolerance at 7, which moved no
+  instant by more than 0.9 ps.
+- With one model bench, the planted mux16 slip reran the whole circuit on the sawtooth as
+  well, and the testbenches that the model, the logic's bench and the flow added took
+  1,542 CPU seconds against 6,573 for the steps testbench in the same CI run (commit
+  9b34b3f), over the fifth allowed. The prediction bench now makes the parameters and the
+  predictions at every corner without the whole circuit, and the model bench runs at typ
+  alone for the comparison.
+- A code's first settled edge in the phase deck lies close to power-up, which moved the
+  first code's delay by 3 ps at slow_cold. Each code's delay is now taken from its last
+  settled edge.
+
+Logic power
+-----------
+
+- OpenSTA counts the clock pin's internal power of the kit's flip-flops twice, once from
+  the unconditional group and once from the group whose condition holds, which the
+  Liberty gives as alternatives. The logic's share is therefore an upper bound, by about
+  1 mW. It is kept as OpenSTA reports it.
