@@ -328,14 +328,24 @@ def read_prediction(path):
 
 def model_plot(run, target):
     plt = pyplot()
-    prediction = read_prediction(bench_folder(run, "model", "typ") / "prediction.csv")
-    order = np.argsort(prediction["edge_ps"], kind="stable")
-    figure, axis = plt.subplots(figsize=(7, 3.5))
-    axis.plot(prediction["edge_ps"][order], prediction["error_ps"][order], "o-", markersize=3)
-    axis.axhline(0, color="gray", linewidth=0.5)
-    axis.set_xlabel("edge position (ps)")
-    axis.set_ylabel("located-shift error (ps)")
-    axis.set_title("model bench, typ: located-shift error against edge position", fontsize=10)
+    figure, axes = plt.subplots(len(CORNERS), 1, figsize=(7, 6), sharex=True, sharey=True)
+    for axis, corner in zip(axes, CORNERS):
+        prediction = read_prediction(bench_folder(run, "prediction", corner) / "prediction.csv")
+        for shift, color in ((250.0, "tab:blue"), (-250.0, "tab:red")):
+            rows = prediction["shift_ps"] == shift
+            if not rows.any():
+                raise measure.MeasureError(f"no {shift:+g} ps shift in the prediction at {corner}")
+            order = np.argsort(prediction["edge_ps"][rows], kind="stable")
+            axis.step(prediction["edge_ps"][rows][order], prediction["error_ps"][rows][order],
+                      where="post", color=color, linewidth=0.8, label=f"shift {shift:+g} ps")
+        worst = np.max(np.abs(prediction["error_ps"]))
+        axis.set_title(f"{corner}: worst {worst:g} ps over every shift", fontsize=8, loc="left")
+        axis.axhline(0, color="gray", linewidth=0.5)
+        axis.set_yticks([-62.5, 0, 62.5])
+    axes[0].legend(fontsize=7, loc="upper right")
+    axes[-1].set_xlabel("edge position (ps)")
+    figure.supylabel("located-shift error (ps)", fontsize=9)
+    figure.suptitle("prediction bench, model from the schematic with pi_core extracted", fontsize=10)
     save(figure, target)
 
 

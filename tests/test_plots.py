@@ -187,11 +187,12 @@ def test_sample_folders_come_in_seed_order(tmp_path):
 
 def test_prediction_reads_the_model_columns():
     prediction = plots.read_prediction(CASES / "prediction_small.csv")
-    assert prediction["edge_ps"].size == 16
+    assert prediction["edge_ps"].size == 32
     assert prediction["edge_ps"][5] == 625.0
     assert prediction["error_ps"][5] == -62.5
     assert prediction["error_ps"][11] == 62.5
-    assert prediction["shift_ps"] - prediction["error_ps"] == pytest.approx(np.full(16, 250.0))
+    assert prediction["shift_ps"].tolist() == [250.0] * 16 + [-250.0] * 16
+    assert not prediction["error_ps"][16:].any()
 
 
 @pytest.mark.parametrize("text, message", [
@@ -221,9 +222,10 @@ def synthetic_run(run):
             cal = run / "spec" / "cal" / f"{corner}_sample_{seed}"
             cal.mkdir(parents=True)
             (cal / "post.log").write_text(f"residual_mv = {seed - 1.5}\noffset_untrimmed_mv = {-10 * seed}\n")
-    model = run / "spec" / "model" / "typ"
-    model.mkdir(parents=True)
-    (model / "prediction.csv").write_text((CASES / "prediction_small.csv").read_text())
+    for corner in plots.CORNERS:
+        prediction = run / "spec" / "prediction" / corner
+        prediction.mkdir(parents=True)
+        (prediction / "prediction.csv").write_text((CASES / "prediction_small.csv").read_text())
 
 
 @pytest.mark.parametrize("name, arguments", [
