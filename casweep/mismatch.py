@@ -6,27 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from casweep import measure
+from casweep import measure, plots
 
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 TOLERANCE_PS = 25.0
-
-
-def read_figures(path):
-    """The 'name = value' lines that a post script printed."""
-    path = Path(path)
-    if not path.is_file():
-        raise measure.MeasureError(f"no figures in {path}")
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            continue
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            raise measure.MeasureError(f"{path}: {name.strip()} is not a number: {value!r}") from None
-    return figures
 
 
 def worst_errors(folder):
@@ -39,12 +22,12 @@ def worst_errors(folder):
         match = SAMPLE_FOLDER.match(sample.name)
         if not match:
             continue
-        figures = read_figures(sample / "post.log")
-        if "worst_step_error_ps" not in figures or figures.get("steps_measured") != 16:
-            # a run that lost its sweep fails the row, as the steps bench judges it
-            error = np.inf
-        else:
-            error = figures["worst_step_error_ps"]
+        log = sample / "post.log"
+        figures = plots.log_figures(log)
+        plots.need(figures, ["worst_step_error_ps", "steps_measured"], log)
+
+        # count a run that lost a sampling-clock edge as failing, as the steps bench does
+        error = figures["worst_step_error_ps"] if figures["steps_measured"] == 16 else np.inf
         corners.setdefault(match["corner"], []).append((int(match["sample"]), error))
     if not corners:
         raise measure.MeasureError(f"no mismatch samples under {folder}")

@@ -127,200 +127,260 @@ not guaranteed.
 Power
 -----
 
-The total power row is the analog part plus the logic's share, both taken over one whole
-sweep of the power testbench at typical. The analog part is the supply current of the
-whole circuit in ngspice. The logic's share is estimated from casweep_ctrl synthesised onto
-the kit's standard cells, simulated in Icarus on the logic inputs of the same run and
-reported by OpenSTA. That estimate has no clock tree or placed wires, and it counts the
-flip-flops' clock energy about twice, so it is an upper bound.
+casweep draws 7.59 mW at typical (1.2 V, 27 C, 1 GHz clock, a sample every 2 ns) during a
+sweep, against 8 mW in the specification. This is the analog part, 5.45 mW, plus the
+logic's share, 2.14 mW, both taken over one whole sweep of the power testbench in the CI
+run of commit cc48ab6. The analog part is the supply current of the whole circuit in
+ngspice. The logic's share is estimated from casweep_ctrl synthesised onto the kit's
+standard cells, simulated in Icarus on the logic inputs of the same run and reported by
+OpenSTA. That estimate has no clock tree or placed wires, and it counts the flip-flops'
+clock-pin energy twice, about 1 mW too much, so it is an upper bound.
+
+Edge location
+-------------
+
+A model of the sampler (``casweep/model.py``) predicts the located shift of every edge
+position across the 2 ns period, in 1 ps steps, for shifts of +/-62.5, +/-250, +/-500 and
++/-875 ps, with the hold capacitor's kT/C noise, an estimate from .noise. Its parameters
+come from block simulations with pi_core extracted at each corner. In the CI run of commit
+cc48ab6, at every corner each located shift is within one step (62.5 ps) of the true
+shift. It is one step off only where an edge's two positions fall either side of a phase
+boundary, as the plot below shows. At typical the model's 16 sampling instants agree with
+the whole circuit's within 6.7 ps.
+
+Logic
+-----
+
+casweep_ctrl takes 402 cells and 7,394 um2 of the kit's standard cells when it is taken
+through the stock OpenROAD flow on its own, on a 140 x 140 um die (CI run of commit
+cc48ab6). Its constraints are CKL at 2 ns, every output within 1.0 ns of the rising CKL,
+and DEC valid 150 ps before the falling CKL that captures it. It meets them at the slow
+and the fast corner with a 5 % derate, with 2.3 ps of setup slack at the slow corner.
 
 Specification
 -------------
 
-The table gives every row of the specification from signoff's table of the CI run of commit
-e6f2fa1. Every testbench that contains pi_core simulates its extracted netlist
-(capacitance only), and every other block is simulated from its schematic with estimated
-wire loads. The last column says which of these a row's testbench contains. Rows marked
-stretch are printed and gate nothing.
+The table gives every row of the specification from signoff's table of the CI run of
+commit cc48ab6, whose verdict was SIGNOFF PASS. Every testbench that contains pi_core
+simulates its extracted netlist (capacitance only), and every other block is simulated
+from its schematic with estimated wire loads. The last column says which netlist a row
+comes from: the schematic, the schematic with pi_core extracted, the model (whose
+parameters come from block simulations with pi_core extracted), the logic's RTL in
+Icarus, or the routed logic. Rows marked stretch are printed and gate nothing. The
+logic's rows run once and are filed under typ. The table is written by
+``python3 -m casweep.spectable rst``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 14 10 7 15 14
+   :widths: 34 12 10 7 14 10 13
 
    * - Row
      - Limit
-     - Figure
+     - Worst
      - Unit
-     - Worst corner
+     - Where
+     - Status
      - From
    * - smallest of the 16 sampling-instant steps
      - at least 47.5
      - 51.938
      - ps
      - fast_cold
-     - schematic, pi_core extracted
+     - met
+     - schematic with pi_core extracted
    * - largest of the 16 sampling-instant steps
      - at most 77.5
      - 71.542
      - ps
      - fast_cold
-     - schematic, pi_core extracted
+     - met
+     - schematic with pi_core extracted
    * - share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps
      - at least 0.95
      - 0.95
      -
-     - slow_cold, 40 samples
-     - schematic, pi_core extracted
+     - slow_cold, mean of 40 samples
+     - met
+     - schematic with pi_core extracted
    * - smallest step, stretch goal of 62.5 - 8 ps
      - at least 54.5
-     - 51.938 (missed)
+     - 51.938
      - ps
      - fast_cold
-     - schematic, pi_core extracted
+     - missed (stretch)
+     - schematic with pi_core extracted
    * - largest step, stretch goal of 62.5 + 8 ps
      - at most 70.5
-     - 71.542 (missed)
+     - 71.542
      - ps
      - fast_cold
-     - schematic, pi_core extracted
+     - missed (stretch)
+     - schematic with pi_core extracted
    * - comparator strobes from reset release to the done flag
      - at most 64
      - 26
      - strobes
      - typ sample 1
+     - met
      - schematic
    * - offset left at the track-and-hold input after calibration
-     - -4 to 4
+     - at least -4, at most 4
      - -2.8666
      - mV
      - slow_hot sample 4
+     - met
      - schematic
-   * - offset at the track-and-hold input before trim (stretch, printed only)
+   * - offset at the track-and-hold input before trim, printed only
      - no limit
      - -18.565
      - mV
-     - typ sample 1 (-33.061 to -5.9485)
+     - typ sample 1
+     - measured (stretch)
      - schematic
    * - located shift of an edge moved 250 ps later, typical
-     - 187.5 to 312.5
+     - at least 187.5, at most 312.5
      - 250
      - ps
      - typ
-     - schematic, pi_core extracted
+     - met
+     - schematic with pi_core extracted
    * - located shift of an edge moved 250 ps later
-     - 187.5 to 312.5
+     - at least 187.5, at most 312.5
      - 250
      - ps
-     - every corner
-     - schematic, pi_core extracted
+     - typ
+     - met
+     - schematic with pi_core extracted
    * - held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V
      - at most 6
      - 2.522
      - mV
      - fast_cold
+     - met
      - schematic
    * - held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V
      - at least -6
      - -2.8087
      - mV
      - slow_cold
+     - met
      - schematic
    * - total power
      - at most 8
-     - not yet measured in the run named above
+     - 7.5925
      - mW
      - typ
-     - schematic, pi_core extracted, and the synthesised logic
+     - met
+     - schematic with pi_core extracted, logic synthesised
    * - largest model error on the 16 sampling instants, slow ramp
      - at most 10
-     - not yet measured in the run named above
+     - 6.721
      - ps
      - typ
-     - model
+     - met
+     - model, from the schematic with pi_core extracted
    * - failed checks of the self-checking bench around the model
      - at most 0
-     - not yet measured in the run named above
+     - 0
      -
      - typ
-     - logic and model
+     - met
+     - RTL in Icarus
    * - outputs unknown after reset in Icarus
      - at most 0
      - 0
      -
      - typ
-     - logic
+     - met
+     - RTL in Icarus
    * - violations left after detailed routing
      - at most 0
-     - not yet measured in the run named above
+     - 0
      -
      - typ
-     - flow
+     - met
+     - routed logic
    * - on-chip variation derate applied to the slack below
      - at least 5
-     - not yet measured in the run named above
+     - 5
      - \%
      - typ
-     - flow
+     - met
+     - routed logic
    * - setup slack, slow corner
      - at least 0
-     - not yet measured in the run named above
+     - 0.0023
      - ns
      - typ
-     - flow
+     - met
+     - routed logic
    * - hold slack, slow corner
      - at least 0
-     - not yet measured in the run named above
+     - 0.0908
      - ns
      - typ
-     - flow
+     - met
+     - routed logic
    * - setup slack, fast corner
      - at least 0
-     - not yet measured in the run named above
+     - 0.1125
      - ns
      - typ
-     - flow
+     - met
+     - routed logic
    * - hold slack, fast corner
      - at least 0
-     - not yet measured in the run named above
+     - 0.1157
      - ns
      - typ
-     - flow
+     - met
+     - routed logic
    * - largest voltage across any terminal pair in th, gate to bulk under inversion excepted
      - at most 1.65
      - 1.5596
      - V
      - fast_cold
+     - met
      - schematic
    * - decision valid ahead of the logic clock
      - at least 150
      - 694.74
      - ps
      - slow_cold
+     - met
      - schematic
    * - root switch inside the window where both halves are low, least margin to its edges
      - at least 60
      - 65.844
      - ps
      - fast_cold
-     - schematic, pi_core extracted
+     - met
+     - schematic with pi_core extracted
    * - trim step at the track-and-hold input
-     - 1.8 to 6
+     - at least 1.8, at most 6
      - 2.2581
      - mV
      - slow_cold
+     - met
      - schematic
+   * - largest error of the model's located shift over full sweeps, with kT/C noise estimated from .noise
+     - at most 62.5
+     - 62.5
+     - ps
+     - typ
+     - met
+     - model, from the schematic with pi_core extracted
+
 
 Plots
 -----
 
 Every plot below is written by ``make plots RUN=FOLDER`` from the folder of a whole
-signoff run (``build/signoff/casweep`` after ``signoff run``), except the pi_core layout,
-which ``make layout`` draws. The steps plot also reads the schematic steps that
-``make steps-schematic`` writes to ``build/steps-schematic``. Each plot's title names its
-testbench, corner and netlist. The versions shown here come from ``signoff sim`` runs of
-one testbench at a time on the circuit of commit e6f2fa1, whose figures equal those of the
-CI run above: locate at typ, steps with pi_core extracted and ``make steps-schematic`` at
-the four corners, and hold and cal with their eight mismatch samples at the four corners.
+signoff run, except the pi_core layout, which ``make layout`` draws. Each plot's title
+names its testbench, corner and netlist. The plots shown here come from the CI run of
+commit cc48ab6 (``make plots RUN=build/signoff/casweep`` in its clone). The steps plot
+also reads the schematic steps of ``make steps-schematic``, which ran on the circuit of
+commit a26fef1, since unchanged.
 
 Both sweeps of the locate testbench at typical are shown below against the sampling
 instant, which is the switch node seen in equivalent time. The edge is moved 250 ps later
@@ -343,9 +403,11 @@ mismatch sample of the cal testbench at the four corners.
 
 .. image:: cal_residual.png
 
-The model testbench has not run yet, so its plot of the located-shift error against the
-edge position (``model_error.png``, from the testbench's ``prediction.csv`` at typical) is
-not shown.
+The model's located-shift error of the prediction testbench is shown against the edge
+position at the four corners, for shifts of +250 and -250 ps. Each panel's title gives
+the worst error over every shift.
+
+.. image:: model_error.png
 
 pi_core is drawn by a klayout.db script with the kit's PCells. Its layout is shown below.
 

@@ -55,57 +55,170 @@ ss, -40 C and 1.08 V the comparator resolves 0.9 to 1.0 ns after its strobe. Eac
 therefore skips the read that still belongs to the previous trial code, and then takes a
 majority of three. `doc/timing.rst` gives the sample period's timing at each corner.
 
+
 ## Results
 
-The table is signoff's `spec/table.md` from `bash .ci/run` in a fresh clone of commit
-e6f2fa1, whose verdict was SIGNOFF OPEN: every row that is missed or not measured is
-listed in `signoff/pending` with its reason. pi_core is drawn, and every testbench
-simulates its extracted netlist (capacitance only). Every other block is simulated from its
-schematic with estimated wire loads, which the table calls "on the schematic". The model,
-the flow and the logic's bench around the model are not built yet, so their rows are not
-measured. The stretch rows are missed at fast_cold, where the steps run from 51.9 to
-71.5 ps.
+The table is written by `python3 -m casweep.spectable markdown` from signoff's
+`spec/table.md` of `bash .ci/run` in a fresh clone of commit cc48ab6, whose verdict was
+SIGNOFF PASS for both configurations, with nothing on the pending list. pi_core is drawn,
+and every testbench that contains it simulates its extracted netlist (capacitance only).
+Every other block is simulated from its schematic with estimated wire loads. signoff's own
+table says "on the schematic" for every row of this configuration, so the last column
+names the netlist behind each row instead: the schematic, the schematic with pi_core
+extracted, the model (whose parameters come from block simulations with pi_core
+extracted), the logic's RTL in Icarus, or the routed logic. The stretch rows are missed
+at fast_cold, where the steps run from 51.9 to 71.5 ps.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| smallest of the 16 sampling-instant steps | at least 47.5 | 51.938 | ps | fast_cold | 51.938 | 57.841 | met on the schematic |
-| largest of the 16 sampling-instant steps | at most 77.5 | 71.542 | ps | fast_cold | 66.508 | 71.542 | met on the schematic |
-| share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps | at least 0.95 | 0.95 |  | slow_cold, mean of 40 samples | 0.95 | 0.975 | met on the schematic |
-| smallest step, stretch goal of 62.5 - 8 ps | at least 54.5 | 51.938 | ps | fast_cold | 51.938 | 57.841 | missed on the schematic (stretch) |
-| largest step, stretch goal of 62.5 + 8 ps | at most 70.5 | 71.542 | ps | fast_cold | 66.508 | 71.542 | missed on the schematic (stretch) |
-| comparator strobes from reset release to the done flag | at most 64 | 26 | strobes | typ sample 1 | 26 | 26 | met on the schematic |
-| offset left at the track-and-hold input after calibration | at least -4, at most 4 | -2.8666 | mV | slow_hot sample 4 | -2.8666 | 1.3042 | met on the schematic |
-| offset at the track-and-hold input before trim, printed only | no limit | -18.565 | mV | typ sample 1 | -33.061 | -5.9485 | measured on the schematic (stretch) |
-| located shift of an edge moved 250 ps later, typical | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
-| located shift of an edge moved 250 ps later | at least 187.5, at most 312.5 | 250 | ps | typ | 250 | 250 | met on the schematic |
-| held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V | at most 6 | 2.522 | mV | fast_cold | 1.8495 | 2.522 | met on the schematic |
-| held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V | at least -6 | -2.8087 | mV | slow_cold | -2.8087 | -1.9317 | met on the schematic |
-| total power | at most 8 |  | mW |  |  |  | not measured |
-| largest model error on the 16 sampling instants, slow ramp | at most 10 |  | ps |  |  |  | not measured |
-| failed checks of the self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
-| violations left after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| on-chip variation derate applied to the slack below | at least 5 |  | % |  |  |  | not measured |
-| setup slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, slow corner | at least 0 |  | ns |  |  |  | not measured |
-| setup slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| hold slack, fast corner | at least 0 |  | ns |  |  |  | not measured |
-| largest voltage across any terminal pair in th, gate to bulk under inversion excepted | at most 1.65 | 1.5596 | V | fast_cold | 1.331 | 1.5596 | met on the schematic |
-| decision valid ahead of the logic clock | at least 150 | 694.74 | ps | slow_cold | 694.74 | 1535.6 | met on the schematic |
-| root switch inside the window where both halves are low, least margin to its edges | at least 60 | 65.844 | ps | fast_cold | 65.844 | 166 | met on the schematic |
-| trim step at the track-and-hold input | at least 1.8, at most 6 | 2.2581 | mV | slow_cold | 2.2581 | 3.7903 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Status | From |
+|---|---|---|---|---|---|---|
+| smallest of the 16 sampling-instant steps | at least 47.5 | 51.938 | ps | fast_cold | met | schematic with pi_core extracted |
+| largest of the 16 sampling-instant steps | at most 77.5 | 71.542 | ps | fast_cold | met | schematic with pi_core extracted |
+| share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps | at least 0.95 | 0.95 |  | slow_cold, mean of 40 samples | met | schematic with pi_core extracted |
+| smallest step, stretch goal of 62.5 - 8 ps | at least 54.5 | 51.938 | ps | fast_cold | missed (stretch) | schematic with pi_core extracted |
+| largest step, stretch goal of 62.5 + 8 ps | at most 70.5 | 71.542 | ps | fast_cold | missed (stretch) | schematic with pi_core extracted |
+| comparator strobes from reset release to the done flag | at most 64 | 26 | strobes | typ sample 1 | met | schematic |
+| offset left at the track-and-hold input after calibration | at least -4, at most 4 | -2.8666 | mV | slow_hot sample 4 | met | schematic |
+| offset at the track-and-hold input before trim, printed only | no limit | -18.565 | mV | typ sample 1 | measured (stretch) | schematic |
+| located shift of an edge moved 250 ps later, typical | at least 187.5, at most 312.5 | 250 | ps | typ | met | schematic with pi_core extracted |
+| located shift of an edge moved 250 ps later | at least 187.5, at most 312.5 | 250 | ps | typ | met | schematic with pi_core extracted |
+| held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V | at most 6 | 2.522 | mV | fast_cold | met | schematic |
+| held-sample error less its error at 0.6 V, smallest over 0.2 to 1.0 V | at least -6 | -2.8087 | mV | slow_cold | met | schematic |
+| total power | at most 8 | 7.5925 | mW | typ | met | schematic with pi_core extracted, logic synthesised |
+| largest model error on the 16 sampling instants, slow ramp | at most 10 | 6.721 | ps | typ | met | model, from the schematic with pi_core extracted |
+| failed checks of the self-checking bench around the model | at most 0 | 0 |  | typ | met | RTL in Icarus |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | typ | met | RTL in Icarus |
+| violations left after detailed routing | at most 0 | 0 |  | typ | met | routed logic |
+| on-chip variation derate applied to the slack below | at least 5 | 5 | % | typ | met | routed logic |
+| setup slack, slow corner | at least 0 | 0.0023 | ns | typ | met | routed logic |
+| hold slack, slow corner | at least 0 | 0.0908 | ns | typ | met | routed logic |
+| setup slack, fast corner | at least 0 | 0.1125 | ns | typ | met | routed logic |
+| hold slack, fast corner | at least 0 | 0.1157 | ns | typ | met | routed logic |
+| largest voltage across any terminal pair in th, gate to bulk under inversion excepted | at most 1.65 | 1.5596 | V | fast_cold | met | schematic |
+| decision valid ahead of the logic clock | at least 150 | 694.74 | ps | slow_cold | met | schematic |
+| root switch inside the window where both halves are low, least margin to its edges | at least 60 | 65.844 | ps | fast_cold | met | schematic with pi_core extracted |
+| trim step at the track-and-hold input | at least 1.8, at most 6 | 2.2581 | mV | slow_cold | met | schematic |
+| largest error of the model's located shift over full sweeps, with kT/C noise estimated from .noise | at most 62.5 | 62.5 | ps | typ | met | model, from the schematic with pi_core extracted |
 
-The analog part draws 5.45 mW at typical during a sweep (power bench, same run); the
-logic's share is not estimated yet. `doc/locate_typ.png`, written by
-`python3 -m casweep.plots` from the same run's locate bench at typical, shows the two EDGE
-readings, 28 and then 0, 250 ps apart.
+signoff files the logic's rows, which run once, under typ. The row whose figure is the
+model's located-shift error is the project's own: it holds the model's worst located
+shift within one step at every corner, so that a slip that moves the model's parameters
+fails it.
+
+`doc/locate_typ.png`, written by `python3 -m casweep.plots locate` from the same run's
+locate testbench at typical (`make plots`), shows the two EDGE readings, 28 and then 0,
+250 ps apart.
 
 ![Located edge at typical](doc/locate_typ.png)
+
+### Power
+
+The power testbench runs the whole circuit with the logic at typical (1.2 V, 27 C, 1 GHz
+clock, a sample every 2 ns) and averages over exactly one sweep between two TICK toggles.
+The analog part is the supply current of the whole circuit in ngspice, 5.45 mW. The
+logic's share, 2.14 mW, is estimated in the same run by `casweep/logic_power.py`:
+casweep_ctrl is synthesised onto the kit's standard cells (`rtl/synth.tcl`), the logic's
+inputs of that run are replayed on the gate netlist in Icarus with the kit's cell models,
+and OpenSTA reports the power of the sweep's activity at the typical Liberty corner. The
+estimate has no clock tree and no placed wires, which it leaves out (a rough figure for
+a tree over these flip-flops is 0.1 to 0.3 mW, not simulated). OpenSTA counts the
+flip-flops' clock-pin energy twice (`doc/design_notes.rst`), about 1 mW too much, so the
+logic's share as printed is an upper bound. The total is 7.59 mW against 8 mW.
+
+### Model
+
+`casweep/model.py` predicts where the logic locates an edge. The sampling instant of
+position p (0 to 31) is the aperture plus p x 62.5 ps plus the error of phase p mod 16.
+The held sample is the switch node at that instant plus kT/C noise of the hold capacitor,
+and DEC is 1 where it exceeds VTH plus the offset left after calibration. The 32 decisions
+of a sweep are searched as the logic does: as a circle, for the rise from 0 to 1, the
+lowest where there are several.
+
+The parameters come from block simulations at each corner (`casweep/model_bench.py`), with
+pi_core extracted. The table gives them from the prediction testbench of the run above. A
+23 ns run of pi_core, mux16, rootsel, sampclk and th, with each half's select held on each
+code for one sample, gives each phase's delay, th on a ramp gives its own aperture, the
+cal testbench gives the offset after calibration, and .noise on th in track mode,
+integrated, gives the noise. The noise is therefore an estimate from .noise. The
+prediction testbench then sweeps an edge across the 2 ns period in 1 ps steps and moves it
+by +/-62.5, +/-250, +/-500 and +/-875 ps, across the wrap in both directions, with that
+noise. The aperture is given modulo the 1 ns clock period, because the origin of EDGE is
+not fixed.
+
+| Corner | Aperture (ps) | Phase errors (ps) | Offset (mV) | Noise, from .noise (mV rms) | Worst located-shift error (ps) | Share within one step |
+|---|---|---|---|---|---|---|
+| typ | 230.9 | -4.4 to 4.5 | -0.71 | 0.128 | 62.5 | 1.0 |
+| slow_hot | 855.2 | -6.0 to 7.5 | -2.32 | 0.144 | 62.5 | 1.0 |
+| slow_cold | 781.7 | -6.6 to 5.1 | -0.21 | 0.108 | 62.5 | 1.0 |
+| fast_cold | 865.2 | -6.1 to 8.5 | 0.79 | 0.119 | 62.5 | 1.0 |
+
+Located shifts come in whole steps, so an edge whose two positions fall either side of a
+phase boundary reads one step off, which is the 62.5 ps in every row. No case reads more
+than one step off. The model testbench compares the model's 16 sampling instants with the
+whole circuit's at typical: the whole circuit with the logic samples a 2 ns sawtooth
+from 0.2 to 1.0 V through 50 ohm, each instant is read from the held voltage, corrected
+for th's held error at that level, and the two sets agree within 6.7 ps (limit 10).
+The planted slip that moves a model figure swaps two data inputs of mux16's even half
+(ph4 and ph6). It puts phase errors of about +/-125 ps into the model, and the predicted
+error grows to 1875 ps at every corner, with 83 to 84 % of the cases within one step,
+which the project's row model_located (at most one step) catches.
+
+### Logic
+
+casweep_ctrl (`rtl/`) is checked by the logic testbench (`tb/logic.sh`), which runs three
+simulations in Icarus: the reset test, which fails on any output left unknown after reset,
+the sequence check in SystemVerilog, and the self-checking cocotb testbench around the
+model (`tb/test_casweep_ctrl.py`). In the cocotb testbench the model decides DEC from the
+trim code and from the phase that the logic's root and half selects pick. DEC changes
+700 ps after each strobe and is captured on the next falling CKL, as in the circuit. The
+testbench prints each check by name as it runs.
+
+| Case | Checks | Result in the run above |
+|---|---|---|
+| offsets from code -2 to 33, beyond both ends of the trim range: final code and CAL_SAT | 36 | passed, DONE after 27 strobes each |
+| DONE within 64 strobes | 1 | passed |
+| noisy decisions near the boundary between codes 18 and 19: each bit follows the majority of its three votes | 24 | passed |
+| edges swept across the period: EDGE against the model's search of the same decisions | 16 | passed |
+| shifts of +/-62.5, +/-250, -500 and +/-875 ps, across the wrap in both directions | 8 | passed |
+| no edge, switch node held low and then high: FOUND low, EDGE kept | 2 | passed |
+| SWEEP paused and restarted | 1 | passed |
+| RST_N in mid-sweep: reset values, calibration again, sweep | 3 | passed |
+| select sequence of every test: the phase moves by at most one position a strobe | 6 | passed |
+
+The planted logic slip (`tests/faults/last_vote_trim.patch`) makes each trim bit follow
+the last of its three votes instead of their majority, and the noisy calibrations fail
+4 checks in the same run.
+
+### Logic through the stock flow
+
+`make flow` (`flow/run.sh`) takes casweep_ctrl through the kit's stock OpenROAD flow
+(`flow/config.mk`) on one thread. The constraints (`flow/constraint.sdc`) state CKL at
+2 ns, every output within 1.0 ns of the rising CKL at the port, clock tree included, as
+the testbenches delay the logic's outputs, and DEC valid 150 ps before the falling CKL that
+captures it and held until 0.2 ns after the falling CKL that strobed it. RST_N and SWEEP
+are asynchronous and enter synchronisers. The routed block is then timed at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one at a time, with a 5 %
+derate on both early and late paths.
+
+| Figure | Run above |
+|---|---|
+| violations left after detailed routing | 0 |
+| setup slack, slow corner | +0.0023 ns |
+| hold slack, slow corner | +0.0908 ns |
+| setup slack, fast corner | +0.1125 ns |
+| hold slack, fast corner | +0.1157 ns |
+| cells, fill excluded | 402 |
+| cell area | 7,394 um2 |
+| die | 140 x 140 um, core 100 x 100 um |
+
+The setup slack at the slow corner is thin. The path is DEC's own input path, whose window
+at that corner lies between its hold and its setup, about 120 ps wide, because the clock
+tree delays the capturing register's clock by about 0.4 ns. `doc/design_notes.rst`
+gives what closed it.
 
 ### Mismatch
 
 The steps testbench prints each sample's worst step error (its largest distance from
-62.5 ps) in its log. Over the 40 samples of the same run the worst step error ranged
+62.5 ps) in its log. Over the 40 samples of the run above the worst step error ranged
 from 9.1 to 27.5 ps at slow_hot (39 of 40 within 25 ps) and from 9.9 to 29.5 ps at
 slow_cold (38 of 40), which meets the 0.95 bar at both corners, at slow_cold exactly.
 The random step error comes mostly from mux16 (about 6 to 7 ps sigma against its 3 ps
@@ -117,6 +230,17 @@ in the nominal runs (`doc/design_notes.rst`). The root stayed at least
 78 ps inside its window in every sample. The divider node Q settled less than 60 ps before
 y fell in 7 of the 40 slow_hot samples (50 ps at the least), under the plan's 60 ps,
 although the root, which Q times, still switched 155 ps or more inside its window there.
+
+The fixed seeds leave the yield at slow_cold without a sample to spare, so the steps
+testbench was also run on 40 other draws at slow_cold (`make mismatch-seed SEED=4242
+SEED_CORNERS=slow_cold` at commit 3b26bbe, whose circuit and steps testbench are those of
+the run above). `python3 -m casweep.mismatch` summarises both.
+
+| Draw | Corner | Within 25 ps | Worst step error, mean (ps) | Sigma (ps) | Worst (ps) |
+|---|---|---|---|---|---|
+| fixed seeds, run above | slow_hot | 39 of 40 | 15.57 | 4.16 | 27.53 |
+| fixed seeds, run above | slow_cold | 38 of 40 | 16.58 | 3.93 | 29.54 |
+| seed 4242 | slow_cold | 40 of 40 | 15.71 | 3.49 | 23.88 |
 
 ### pi_core, schematic and extracted
 
@@ -137,8 +261,8 @@ random step error (`doc/design_notes.rst`), at the cost of a wider pattern at fa
 | fast_cold | 51.7 to 66.2 | 10.8 | 53.0 to 70.6 | 9.5 |
 
 The schematic figures come from `make rings` at commit 78ed72a, the extracted ones from
-`signoff/pi_core.toml` in the CI run above. The schematic misses the plan's 62.5 +/- 8 ps
-at fast_cold since the resizing.
+`signoff/pi_core.toml` in the CI run above (commit cc48ab6). The schematic misses the
+plan's 62.5 +/- 8 ps at fast_cold since the resizing.
 
 ![pi_core layout](doc/pi_core_layout.png)
 
@@ -183,34 +307,52 @@ crossed`). Every row was met there after the trim step was widened.
 
 ### CPU time
 
-The whole `bash .ci/run` above took 26 minutes on 8 cores and 10,265 CPU seconds (10,226
-user and 38 system, `/usr/bin/time` on the whole run), within the 14,000 CPU seconds that
-keep a two-core machine inside CI's two hours. The machine's speed varies from run to
-run: the locate testbench, which has not changed since, took 307 to 490 s a run here and
-448 to 706 s in the run of commit d7b4142, which took 14,549 CPU seconds in all (13,492 at
-commit 69a1c3f). The testbench changes since then save about 8 % of a whole run, an
-estimate from single decks run outside CI: the steps testbench needs 6 % fewer Newton
-iterations, each over 4 % fewer transistors, and the cal testbench about a fifth less CPU
-time (`doc/design_notes.rst`). The rest of the difference is the machine. At the speed of
-the d7b4142 run, the whole run would take about 13,300 CPU seconds.
+The whole `bash .ci/run` above took 28 minutes on 8 cores and 11,639 CPU seconds (11,586
+user and 52 system, `/usr/bin/time` on the whole run). The table gives each testbench's
+time per run, the span from a run's command file to its last log in the same run, from
+`python3 -m casweep.runtimes build/signoff/casweep`. Every core ran one single-threaded
+simulation or the flow.
 
-The steps testbench is most of it. Its runs are held to a 10 ps step limit, because 12.5
-to 20 ps limits put steps 1.5 to 2.4 ps off a converged run, and each of its Newton
-iterations evaluates about 670 PSP transistors, half of them in mux16, in 4.0 to 4.6 ms.
+| Testbench | Simulated | Time per run (s) | Runs | Sum (s) |
+|---|---|---|---|---|
+| steps | 40 ns, whole sampling path and the steps driver | 59 to 144 | 84 | 6,887 |
+| cal | 115 ns, front end and logic | 17 to 38 | 36 | 870 |
+| locate | 228 ns, whole circuit and logic | 385 to 570 | 4 | 1,859 |
+| power | 206 ns, whole circuit and logic, and the logic's estimate | 425 | 1 | 425 |
+| hold | 35 ns | 14 to 23 | 4 | 75 |
+| trim | 22 runs of about 10 ns | 42 to 47 | 4 | 177 |
+| model | block runs, then 134 ns of the whole circuit and logic | 429 | 1 | 429 |
+| prediction | block runs and the model's full sweeps | 67 to 125 | 4 | 360 |
+| flow | stock OpenROAD flow and timing at two corners | 169 | 1 | 169 |
+| logic | reset test, sequence check and cocotb testbench | 2 | 1 | 2 |
+| prediction with the mux16 slip (fault) | as prediction | 68 to 116 | 4 | 354 |
+| logic with the last-vote slip (fault) | as logic | 2 | 1 | 2 |
+| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 8 to 14 | 4, plus 4 for a fault | 83 |
 
-| Bench | Simulated | Time per run (s) | Runs in CI |
-|---|---|---|---|
-| steps | 40 ns, whole sampling path and the steps driver | 76 to 153 | 84 |
-| cal | 115 ns, front end and logic | 14 to 35 | 36 |
-| locate | 228 ns, whole circuit and logic | 307 to 490 | 4 |
-| power | 206 ns, whole circuit and logic | 337 | 1 |
-| hold | 35 ns | 12 to 17 | 4 |
-| trim | 22 runs of about 10 ns | 26 to 41 | 4 |
-| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 7 to 13 | 4, plus 4 for a fault |
-| logic | Icarus reset test and sequence check | 1 | 1 |
+The testbenches that the model, the logic's cocotb testbench and the flow added, with
+their faults' reruns, took 1,316 s, 19.1 % of the steps testbench's 6,887 s in the same
+run, within the fifth allowed them. The steps testbench is held to a 10 ps step limit,
+because 12.5 to 20 ps limits put steps 1.5 to 2.4 ps off a converged run, and each of its
+Newton iterations evaluates about 670 PSP transistors, half of them in mux16, in 4.0 to
+4.6 ms.
 
-Each time is the span from a run's deck to its log in the same CI run, in which every
-core ran one single-threaded simulation.
+## Known limitations
+
+- mux16's random step error, about 6 to 7 ps sigma at the slow corners, is about twice
+  its 3 ps budget, so the mismatch yield at slow_cold is met with no sample to spare on
+  the fixed seeds (38 of 40). A mux16 with fewer gate levels on its data path and larger
+  data devices, drawn with the matching it needs, is the next design step.
+- The stretch rows (every step within 62.5 +/- 8 ps) are missed at fast_cold, where the
+  steps run from 51.9 to 71.5 ps with pi_core extracted.
+- In 7 of the 40 slow_hot mismatch samples the divider node Q settles less than 60 ps
+  before y falls (50 ps at the least), under the plan's 60 ps, although the root, which Q
+  times, still switches 155 ps or more inside its window there.
+- The logic's share of power is an upper bound, about 1 mW high, because OpenSTA counts
+  the flip-flops' clock-pin energy twice (see Power above).
+- The logic's setup slack at the slow corner is 2.3 ps.
+- The model is compared with the whole circuit at typical only, as the specification
+  asks. At the other corners its parameters come from the same block simulations but are
+  not compared with a whole-circuit run.
 
 ## Getting started
 
@@ -240,6 +382,10 @@ Other targets:
 | `make rings` | pi_core's steps with and without its resistor rings at the four corners, in `build/rings/steps.txt` |
 | `make crossed` | the shortest bench of each block at the crossed corners of `benches/crossed.toml`, in `build/crossed.log` |
 | `make comparator` | the comparator's kickback and decision time at three corners, in `build/comparator.log` |
+| `make flow` | casweep_ctrl through the stock OpenROAD flow into `build/flow`, and its figures |
+| `make mismatch-seed SEED=N` | the steps testbench's 40 mismatch samples at both slow corners (`SEED_CORNERS`) on seed N, summarised in `build/seedN.txt` |
+| `make steps-schematic` | the steps testbench at the four corners on the schematic, in `build/steps-schematic` |
+| `make plots RUN=FOLDER` | the datasheet's plots in `doc/` from a whole sign-off run's folder and `build/steps-schematic` |
 
 ## Repository
 
@@ -249,8 +395,11 @@ Other targets:
 | layout/ | pi_core's layout generator |
 | benches/ | ngspice testbenches, their stimulus and the logic's co-simulation wrapper |
 | rtl/ | casweep_ctrl and its submodules, co-simulation wrappers |
-| tb/ | Icarus reset test and sequence check of the logic |
-| casweep/ | Python measurement code |
+| tb/ | the logic's testbenches: Icarus reset test, sequence check, cocotb testbench around the model |
+| flow/ | the logic's stock OpenROAD flow: configuration, constraints, flow script and timing script |
+| casweep/ | Python model, model bench, measurement code and plots |
 | signoff/ | sign-off configurations (casweep.toml for the whole design, pi_core.toml for the drawn interpolator), the specification's limits, the pending list |
-| doc/ | design review, design notes, sample-period timing, crossed corners, plots |
+| doc/ | datasheet, design review, design notes, sample-period timing, crossed corners, plots |
 | tests/ | unit tests and their cases, planted faults in tests/faults/ |
+
+The datasheet, written for you as a user of the IP, is [doc/datasheet.rst](doc/datasheet.rst).
