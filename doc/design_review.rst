@@ -45,7 +45,7 @@ First review
      - ROOT is loaded on y falling, 1.4 ns after CKL. The logic's outputs reach the
        analog blocks after the full clock-to-output budget (1.0 ns for TRIM and CAL,
        1.2 ns for ROOT and the half selects) in every bench.
-     - cal, locate and power benches; the flow's slack rows (not built yet)
+     - cal, locate and power benches; the flow's slack rows
    * - 4
      - Five trim bits cannot give both range and a residual under 4 mV with a plain
        binary search, because the step grows from 2.7 mV at slow_cold to 5.3 mV at
@@ -54,8 +54,8 @@ First review
      - A half-step capacitor is switched in while CAL is high, so the search ends on the
        nearest code. The input pair runs at L of 0.5 um or more. Any step from 1.8 to 6 mV
        serves. CAL_SAT flags a code of 0 or 31.
-     - cal bench at every corner over 8 mismatch samples; the logic's sequence check with
-       offsets beyond both ends of the range
+     - cal bench at every corner over 8 mismatch samples; the logic's sequence check and
+       its cocotb testbench around the model, with offsets beyond both ends of the range
    * - 5
      - Transmission-gate input switches barely conduct near 0.6 V at slow_cold, so the
        held sample at 0.6 V is about 20 mV off that at 0.2 V.
@@ -70,8 +70,9 @@ First review
      - serious
      - The 32 decisions of a sweep are evaluated as a circle, decisions from before the
        sweep are discarded, and a shift is taken modulo 32.
-     - logic sequence check across the wrap; unit tests of the shift on both sides of
-       the wrap; locate bench
+     - logic sequence check and cocotb testbench across the wrap in both directions;
+       unit tests of the shift and of the model's search on both sides of the wrap; the
+       model's predictions over full sweeps at every corner; locate bench
    * - 7
      - With SW at 1.0 V at fast_cold the boosted gate reaches 2.32 V, and the usual
        discharge device then sees 1.4 to 1.5 V from drain to source.
@@ -199,7 +200,7 @@ read once more. Entries 17 to 22 below are its findings.
        the load pulse. Every logic output has a budget of 1.0 ns.
      - steps bench at every corner, which prints the select's settling margin; the logic's
        sequence check, which fails a select taken into a half that the root is not
-       leaving; the flow's slack rows (not built yet)
+       leaving; the flow's slack rows
    * - 19
      - At ss, -40 C and 1.08 V the latch regenerates at about 83 ps per e-fold, and DEC
        came 530 to 730 ps after the strobe, 431 ps (slow_cold) and 486 ps (slow_hot) after
