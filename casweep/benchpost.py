@@ -264,10 +264,10 @@ def power_figures(folder):
 
     # Estimate the logic from its synthesised netlist, replayed on this run's inputs over the
     # same sweep. The estimate has no clock tree, placed wires or glitches. A clock tree for
-    # the 62 flops at 500 MHz could add 0.1 to 0.3 mW, and wires 10 to 30 % of the switching
+    # the 66 flops at 500 MHz could add 0.1 to 0.3 mW, and wires 10 to 30 % of the switching
     # power, which is under 0.1 mW here. OpenSTA adds the kit flops' unconditioned clock-pin
     # power group on top of their conditioned ones, which counts the clock energy about twice
-    # (1.0 of the 2.0 mW at typ), so the figure is kept as an upper bound.
+    # (about 1 mW at typ), so the figure is kept as an upper bound.
     logic_time, logic_waves = measure.read_wrdata(folder / "power_logic.txt", logic_power.INPUTS)
     figures["logic_mw"] = logic_power.logic_power_mw(folder, logic_time, logic_waves, level,
                                                      start, stop)

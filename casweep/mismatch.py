@@ -1,6 +1,5 @@
 """Steps mismatch summary."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -8,7 +7,6 @@ import numpy as np
 
 from casweep import measure, plots
 
-SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_sample_(?P<sample>\d+)$")
 TOLERANCE_PS = 25.0
 
 
@@ -19,7 +17,7 @@ def worst_errors(folder):
         raise measure.MeasureError(f"no run folder {folder}")
     corners = {}
     for sample in folder.iterdir():
-        match = SAMPLE_FOLDER.match(sample.name)
+        match = plots.SAMPLE_FOLDER.match(sample.name)
         if not match:
             continue
         log = sample / "post.log"
@@ -28,7 +26,7 @@ def worst_errors(folder):
 
         # count a run that lost a sampling-clock edge as failing, as the steps bench does
         error = figures["worst_step_error_ps"] if figures["steps_measured"] == 16 else np.inf
-        corners.setdefault(match["corner"], []).append((int(match["sample"]), error))
+        corners.setdefault(match["corner"], []).append((int(match["seed"]), error))
     if not corners:
         raise measure.MeasureError(f"no mismatch samples under {folder}")
     return {corner: np.array([error for _, error in sorted(samples)])
