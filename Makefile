@@ -3,7 +3,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all norings setup test pytest signoff locate clean rings crossed comparator layout mismatch-seed
+.PHONY: all norings setup test pytest signoff locate clean rings crossed comparator layout mismatch-seed \
+	mux16-delays mux16-mismatch
 
 all: rtl norings layout
 
@@ -97,6 +98,52 @@ mismatch-seed: all
 	signoff sim signoff/casweep.toml steps --corner $(SEED_CORNERS) --samples 40 --seed $(SEED) -j 2 \
 	  --out build/seed$(SEED) > build/seed$(SEED).log
 	$(PYTHON) -m casweep.mismatch build/seed$(SEED)/spec/steps | tee build/seed$(SEED).txt
+
+# mux16 alone: each input's delay to y at four corners, which no row judges
+# MUX16_CONFIG can name a copy of the configuration that simulates another mux16.
+MUX16_CONFIG ?= signoff/casweep.toml
+MUX16_DELAYS ?= build/mux16-delays
+MUX16_CORNERS := typ,slow_hot,slow_cold,fast_cold
+mux16-delays:
+	@mkdir -p $(dir $(MUX16_DELAYS))
+	@echo "mux16-delays: simulating $(MUX16_CORNERS), log in $(MUX16_DELAYS).log"
+	signoff sim $(MUX16_CONFIG) mux16_delays --corner $(MUX16_CORNERS) -j 2 \
+	  --out $(MUX16_DELAYS) > $(MUX16_DELAYS).log
+	@set -e; { \
+	  printf '%-10s %9s %9s %9s  %s\n' corner least most adjacent 'delays of inputs 0 to 15 (ps)'; \
+	  for corner in $$(echo $(MUX16_CORNERS) | tr , ' '); do \
+	    awk -v corner=$$corner ' \
+	      /^delay_min_ps = / { least = $$3; found++ } \
+	      /^delay_max_ps = / { most = $$3; found++ } \
+	      /^adjacent_max_ps = / { adjacent = $$3; found++ } \
+	      /^delay[0-9]+_ps = / { delays = delays sprintf(" %.1f", $$3) } \
+	      END { if (found != 3) { print "mux16-delays: no figures at " corner > "/dev/stderr"; exit 1 } \
+	            printf "%-10s %9.2f %9.2f %9.2f %s\n", corner, least, most, adjacent, delays }' \
+	      $(MUX16_DELAYS)/spec/mux16_delays/$$corner/post.log; \
+	  done; \
+	} > $(MUX16_DELAYS).txt
+	@echo "mux16-delays: wrote $(MUX16_DELAYS).txt"
+	@cat $(MUX16_DELAYS).txt
+
+# mux16's random step error, with mismatch switched off in every other device
+# The copies under MUX16_MISMATCH run pi_core from its schematic, because an extracted
+# netlist keeps its mismatch. MUX16 can name another mux16 netlist. signoff's own verdict
+# on the steps rows is not this target's, so the summary checks every run itself.
+MUX16 ?= spice/mux16.sp
+MUX16_MISMATCH ?= build/mux16-mismatch
+MUX16_SAMPLES := 20
+# Seed 0 draws the fixed samples that signoff run uses.
+MUX16_SEED := 0
+mux16-mismatch: rtl
+	@mkdir -p $(MUX16_MISMATCH)
+	$(PYTHON) -m casweep.mux16_mismatch copies $(MUX16) $(MUX16_MISMATCH)
+	@echo "mux16-mismatch: simulating $(MUX16_SAMPLES) samples and the nominal run, log in $(MUX16_MISMATCH).log"
+	signoff sim $(MUX16_MISMATCH)/casweep.toml steps --corner slow_cold --schematic \
+	  --samples $(MUX16_SAMPLES) --seed $(MUX16_SEED) -j 2 --out $(MUX16_MISMATCH)/run > $(MUX16_MISMATCH).log \
+	  || echo "mux16-mismatch: signoff reports a failed run or an unmet row, see $(MUX16_MISMATCH).log"
+	$(PYTHON) -m casweep.mux16_mismatch summary $(MUX16) $(MUX16_MISMATCH)/run/spec/steps $(MUX16_SAMPLES) \
+	  > $(MUX16_MISMATCH).txt
+	@cat $(MUX16_MISMATCH).txt
 
 # the steps bench at every corner on the schematic, beside the extracted pi_core of CI
 STEPS_SCHEMATIC := build/steps-schematic

@@ -26,6 +26,13 @@ CLOCK_PERIOD_S = 1e-9
 STEPS_COLUMNS = ["s", "root", "even", "odd", "y", "q", "load"] + \
     [f"sel{half}{bit}" for half in "eo" for bit in range(3)] + [f"ph{index}" for index in range(16)]
 LOCATE_COLUMNS = ["done", "tick"] + [f"edge{bit}" for bit in range(5)] + ["found"]
+INPUTS = 16
+MUX16_COLUMNS = [f"ph{index}" for index in range(INPUTS)] + ["y", "root"] + \
+    [f"sel{half}{bit}" for half in "eo" for bit in range(3)]
+# In the mux16 bench y first rises between 0.5 and 1.6 ns after power-up, and from its third
+# rise on each input's delay was within 0.15 ps of the same input's one sweep later, so rises
+# before 6 ns are left out as the start-up.
+MUX16_STARTUP_S = 6e-9
 
 
 def run_folder():
@@ -434,7 +441,65 @@ def cal_figures(folder):
     return figures
 
 
-BENCHES = {"cal": cal_figures, "steps": steps_figures, "locate": locate_figures, "power": power_figures}
+def rise_owners(time, y, root, lines, level, start):
+    """Each rise of y after start, with the input that the root and the registered selects
+    chose at that moment (even inputs 2 x code, odd inputs 2 x code + 1)."""
+    rises = measure.crossings(time, y, level)
+    rises = rises[rises > start]
+    owners = []
+    for moment in rises:
+        half = int(np.interp(moment, time, root) > level)
+        code = measure.bits_to_code([np.interp(moment, time, line) for line in lines[half]], level)
+        owners.append(2 * code + half)
+    return rises, owners
+
+
+def input_delays_ps(time, phases, y, root, lines, level, start):
+    """Delay from each input's rise to the rise of y that it causes, the last one in the run.
+
+    Only a rise of y that follows another rise from the same input counts. The first rise
+    after each change of input is passed over, because the half that the root has just
+    left latches its next select right after it.
+    """
+    rises, owners = rise_owners(time, y, root, lines, level, start)
+    delays = {}
+    for index in range(1, rises.size):
+        owner = owners[index]
+        if owners[index - 1] != owner:
+            continue
+        edges = measure.crossings(time, phases[owner], level)
+        edges = edges[edges < rises[index]]
+        if edges.size:
+            delays[owner] = (rises[index] - edges[-1]) * 1e12
+    missing = [index for index in range(len(phases)) if index not in delays]
+    if missing:
+        raise measure.MeasureError("input " + ", ".join(map(str, missing)) + " never drove y "
+                                   "for two rises in a row")
+    return np.array([delays[index] for index in range(len(phases))])
+
+
+def adjacent_max_ps(delays):
+    """Largest delay difference between neighbouring inputs, input 15 against input 0 included."""
+    delays = np.asarray(delays, dtype=float)
+    return float(np.abs(delays - np.roll(delays, -1)).max())
+
+
+def mux16_delays_figures(folder):
+    time, waves = measure.read_wrdata(folder / "mux16_delays.txt", MUX16_COLUMNS)
+    phases = [waves[f"ph{index}"] for index in range(INPUTS)]
+    level = max(phase.max() for phase in phases) / 2
+    lines = [[waves[f"sel{half}{bit}"] for bit in range(3)] for half in "eo"]
+    delays = input_delays_ps(time, phases, waves["y"], waves["root"], lines, level,
+                             MUX16_STARTUP_S)
+    figures = {f"delay{index}_ps": value for index, value in enumerate(delays)}
+    figures["delay_min_ps"] = delays.min()
+    figures["delay_max_ps"] = delays.max()
+    figures["adjacent_max_ps"] = adjacent_max_ps(delays)
+    return figures
+
+
+BENCHES = {"cal": cal_figures, "steps": steps_figures, "locate": locate_figures, "power": power_figures,
+           "mux16_delays": mux16_delays_figures}
 
 
 def main(argv):

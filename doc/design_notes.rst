@@ -532,3 +532,90 @@ Logic power
   the unconditional group and once from the group whose condition holds, which the
   Liberty gives as alternatives. The logic's share is therefore an upper bound, by about
   1 mW. It is kept as OpenSTA reports it.
+
+mux16 redesign for matching
+---------------------------
+
+The old tree's random step error was measured with mismatch in mux16 alone (`make
+mux16-mismatch` on the mux16 of commit f775b4e): 7.27 ps sigma at slow_cold, against 3 ps
+planned. A one-hot mux16 was then designed as the plan describes. Each half has eight
+identical tristate branches onto one node x, with the phase on the device at each rail and
+the one-hot select next to x, a buffer to the half's output, and a NAND3 and inverter per
+select line behind the select registers. The root stage has two such branches onto yx and
+an inverter to y. It is not yet in the circuit, for the reasons below, and the product keeps
+the tree. The sizes of the first candidate are:
+
+============================ ============================ =========================
+Device                       Size (um)                    Reason
+============================ ============================ =========================
+branch data NMOS (rail)      3.8 / 0.2                    2.5 times the tree's data NMOS
+branch select NMOS (x)       6 / 0.13                     cascode, x's load
+branch select PMOS (x)       12 / 0.13                    x's rise at slow_cold
+branch data PMOS (rail)      10 / 0.13                    x's rise at slow_cold
+half buffer                  P 4 / 0.2, N 5 / 0.13        low threshold
+root data NMOS               5 / 0.2                      halves' skew
+root select NMOS, PMOS       5 / 0.13, 8 / 0.13
+root data PMOS               10 / 0.13
+output inverter              P 6 / 0.13, N 5 / 0.13
+============================ ============================ =========================
+
+Failures met on the way, each from the steps testbench (nominal, pi_core extracted) or from
+a deck of mux16 alone at slow_cold with ideal phase drivers and 12 mismatch samples:
+
+- With 3 um PMOS stacks the node x rose 2.3 times slower than it fell, the halves were high
+  for 65 % of the period at typ, and the root switched 51 ps before the window closed.
+  Wider PMOS stacks and a half buffer with a strong NMOS brought the halves to 46 % at typ.
+- A 3 um select NMOS next to x gave 3.3 ps of the path's 3.8 ps sigma on its own. Its source
+  charges to the supply less its own threshold while the phase is low, so its threshold
+  sets where the data device's discharge starts.
+- With the selects at the rails and the data devices next to x instead, the branch was
+  faster and its sigma dropped to about 2.2 ps. In the whole circuit, though, the halves
+  stayed high for 61 to 65 % of the period at slow_cold and the root switched while a half
+  was high, because x's swing reached the phase lines and the inner nodes of the idle
+  branches through the data devices. The plan's order, select next to x, was kept.
+- root, which rootsel holds only with a keeper between loads, drove an NMOS select next to
+  yx. yx's fall coupled through that gate into root and slowed the selected edge of one
+  half only, a 14 ps even/odd skew at typ (steps alternating 48 and 76 ps). Only inverter
+  outputs may drive the root stage's select gates.
+- When an NMOS select opened before its PMOS select, the inner node that the idle branch
+  had discharged shared its charge with yx while no pull-up held yx, and the first y edge
+  after a switch to the even half came 20 ps early at slow_cold. The PMOS selects must
+  switch first.
+- With the first candidate's select wiring (root on the even PMOS select, rootb and rooti
+  on the others) the even inputs were 3 ps slower than the odd ones at slow_cold in `make
+  mux16-delays`, against 1.0 ps for the tree. Two identical inverter pairs, one driven by
+  root and one by the first's output, each with its PMOS select on the first inverter and
+  its NMOS select on the second, brought that to 0.4 ps (a version with a fifth inverter
+  in front of the even pair, 360 devices), at 358 devices against the tree's 356. root then
+  drives one inverter, so it switches earlier: 50 ps after the window opens at fast_cold,
+  and 117 ps before it closes at slow_cold, both measured at root, ahead of the select
+  lines that the data path sees. At slow_hot Q then settled 57 ps before y fell.
+- The first candidate's halves are high for 46.0 % of the period at typ, 53.5 % at
+  slow_cold and 45.2 % at slow_hot, against 49.8, 52.8 and 48.2 % for the tree. x's rise
+  through two PMOS in series slows more with temperature and process than its fall. At
+  slow_cold the root switched only 62 ps before the window closed (124 ps with the tree),
+  measured at root, and the NMOS select lines that the data path sees switch one and two
+  inverters later. At slow_hot Q settled 63 ps before y fell (81 ps with the tree, and
+  the rule is 60 ps).
+- At slow_cold a phase reaches its half's output 5 ps later when it comes straight through
+  pi_core than when it is mixed, because of the edges' shapes, and the steps ran from 54.9
+  to 75.1 ps against 56.2 to 70.7 ps with the tree. At fast_cold they ran from 50.5 to
+  73.0 ps against 51.9 to 71.5 ps.
+- In the deck of mux16 alone the path from a phase to y has a sigma of 4.0 ps, 3.1 ps of it
+  from the branches, 1.6 ps from the half buffer and 1.5 ps from the root branches. In the
+  steps testbench (`make mux16-mismatch` on the first candidate, 20 samples at slow_cold)
+  its random step error is 4.62 ps sigma, with 14.8 ps the largest, against 7.27 and 23.1
+  ps for the tree, and still over the 3 ps budget.
+  The half buffer and the root branches alone give about 3.1 ps of step error. Three
+  devices on the sampled edge are 0.13 um long, where the kit's length spread of 2 nm is
+  1.5 % of the length.
+- Each phase now carries 2.1 um2 of gate against 0.6 um2, an estimated 33 fF against 9 fF.
+  By C V^2 f that adds about 0.55 mW at typ, more than the 0.41 mW left under the total
+  power limit, before pi_core's output inverters are resized for the load. The power
+  testbench was not run on the candidate.
+
+The next candidate must make x faster rather than its devices wider (select drains shared
+between branch pairs, a smaller PMOS side), draw the select NMOS and the half buffer's NMOS
+at 0.16 to 0.2 um, give the half buffers and the root branches several times their area,
+time the root window on the select lines that the data path sees, and leave the halves'
+high time as flat over the corners as the tree's.

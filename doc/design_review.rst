@@ -285,3 +285,198 @@ specification that were still to be built.
      - Every figure says whether it comes from the model, the schematic, or the
        schematic with pi_core extracted.
      - README and datasheet
+
+Review of the completed specification
+-------------------------------------
+
+The landing that completed the model, the logic's testbench and flow, total power, the last
+two faults and the datasheet was read as netlists and logs, and its whole CI run was
+repeated on a clean clone. The logic's power estimate was checked on one kit flip-flop with
+only its clock toggling: OpenSTA reports 26.8 uW at 500 MHz, where the Liberty group for
+that state gives about 10.5 uW, so the printed share is an upper bound by about 1 mW, as the
+README says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The specification's first row asks for every step through the extracted
+       interpolator and multiplexer, but mux16 is simulated from its schematic with a flat
+       6 fF on each phase wire. The routing that sorts the even phases from the odd ones,
+       whose skew adds to one parity of steps, is in no figure.
+     - serious
+     - mux16 is redesigned for matching, drawn against pi_core with the phase wires inside
+       the two drawings, and extracted.
+     - the steps rows at every corner with both blocks extracted, and mux16's own
+       adjacent-input row. Neither exists yet, because mux16 is not drawn.
+   * - 27
+     - pi_core's extraction added an even/odd skew to the whole path. With pi_core
+       extracted the steps at typ alternate between 57.6 and 60.7 ps from an even phase to
+       an odd one and 65.5 to 66.5 ps from odd to even, about 3.5 ps of skew between the
+       halves, a quarter of the 15 ps limit. The schematic has none (its pattern repeats
+       every four steps), and the whole circuit on the model's ramp shows the same
+       alternation. The skew comes from pi_core's drawn wiring, whose outputs leave from
+       inside its two stage 2 rows.
+     - serious
+     - pi_core's output channel brings every phase to one edge on equal wires, and mux16's
+       adjacent-input row (2 ps) holds the halves together.
+     - the steps rows at typ and every corner with both blocks extracted, and mux16's own
+       row. Not run yet, because neither the output channel nor the drawn mux16 exists.
+
+Review of the mux16 redesign plan
+---------------------------------
+
+The plan for a new mux16 and its layout was reviewed by reading it against the sample
+period's timing rules, the measured split of the random step error and the pi_core layout.
+Each finding changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - A wide static combining gate cannot match its inputs. In an eight-input gate each
+       phase sits at a different height of an eight-high stack, and the bottom input's
+       edge must also charge the seven nodes above it, 1.4 to 2.3 times the top input's
+       charge for 2 to 6 fF a node. That is 12 to 38 ps of spread on a 30 ps edge at
+       fast_cold.
+     - serious
+     - Every phase enters every gate in the same position, for example as eight identical
+       gated branches onto one node (the phase's device at the rail, the select's device
+       next to the node), then a buffer.
+     - `make mux16-delays` on the schematic at every corner; mux16's adjacent-input row
+       and the steps rows once mux16 is drawn
+   * - 29
+     - The 5 ps spread allowed between inputs was larger than the smallest step's margin.
+       The smallest step is 51.9 ps at fast_cold against 47.5 ps, 4.4 ps of margin, and an
+       even/odd skew of 5 ps from the phase crossing adds to one parity of steps, which
+       takes that step to 46.9 ps.
+     - serious
+     - mux16 is held to a delay difference of at most 2 ps between adjacent inputs at
+       every corner, with the crossing's wire lengths and crossing counts equal for every
+       phase.
+     - `make mux16-delays` on the schematic; mux16's own row and step_min at fast_cold
+       once mux16 is drawn
+   * - 30
+     - pi_core has no edge for mux16 to abut. Its outputs sit inside its two stage 2
+       rows, about 23 um apart, under the stage 1 tracks, so the wires from them to any
+       edge lie inside pi_core's outline and neither drawing would hold them.
+     - serious
+     - pi_core gains a drawn output channel that brings its outputs to one edge in order,
+       on equal and shielded wires, and its own row is rerun. mux16 abuts that edge.
+     - pi_core.toml's rows and mux16's own row, with the steps rows on both extracted
+       blocks. Not built yet.
+   * - 31
+     - The 3 ps random budget for mux16 did not close. At the old tree's areas each gate
+       level adds about 4.5 ps squared, four levels give 4.2 ps at slow_cold and 4.9 ps at
+       slow_hot, and the root stage alone takes the whole 3 ps. sampclk's 1.5 ps was in no
+       budget.
+     - serious
+     - About 2.5 times the old gate area in every level, the root stage included, and
+       pi_core's output inverters sized for the larger load. sampclk's 1.5 ps is added to
+       the budget, 4.9 ps in all.
+     - `make mux16-mismatch` (steps testbench at slow_cold, 20 samples, mismatch in
+       mux16 alone), and the yield row at both slow corners with `make mismatch-seed` on
+       a second seed. The old mux16 gives 7.27 ps (see the README); the first candidate
+       is in the design notes.
+   * - 32
+     - The redesign would not pay for its extraction's CPU time. A one-hot half with its
+       decoder has about 96 devices against the tree's 98, and extraction adds dummies. A
+       quarter more on the steps testbench would take the recorded run from 11,639 to
+       about 13,400 CPU seconds, about 32 minutes on 8 cores.
+     - serious (aim)
+     - A steps run with both blocks extracted may take at most a quarter longer than the
+       same run with mux16's schematic on the same machine, and the whole run's time is
+       recorded. Past 30 minutes on 8 cores the README names the testbenches that took it
+       there.
+     - steps testbench time per run, schematic against extracted mux16. Not run yet.
+   * - 33
+     - The select margin would read too high behind a decoder. The steps testbench times a
+       select at the register bits, which a decoder behind them delays before the data
+       path sees it (275 ps of margin at slow_hot with the tree).
+     - minor
+     - The margin is timed from the last select line that the data path sees.
+     - the steps testbench's select margin at the slow corners, once a decoded mux16 is in
+       the circuit
+
+Review of the first mux16 candidate
+-----------------------------------
+
+The first one-hot candidate (design notes, "mux16 redesign for matching") was read against
+the sample period's timing rules and the budgets before it was taken into the circuit,
+together with its nominal steps runs and its mismatch decks. Its findings kept it out of
+the circuit. Each fix below is for the next candidate, and none is covered by a run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - At slow_cold the root switches 62 ps before the window closes, measured at root.
+       The leaving half's NMOS select is two inverters after root, so the data path sees
+       the switch well inside 60 ps of the close. The tree had 124 ps there.
+     - serious
+     - Time the window on the NMOS select lines that the data path sees (the close on the
+       leaving half's line, the open on the entering half's), keep root off every select
+       gate, and size the select drivers until both ends keep 60 ps at slow_cold,
+       slow_hot and fast_cold in mismatch.
+     - root_window at every corner, timed on the select lines, once the next candidate is
+       in the circuit
+   * - 35
+     - The random step error is 4.62 ps sigma at slow_cold (`make mux16-mismatch`), and
+       the path from a phase to y has 4.0 ps of sigma in a deck of mux16 alone (12
+       samples), against 3 ps for the step. The half buffer and the root branches
+       alone give about 3.1 ps, so better branches alone cannot reach the budget. The
+       sampled edge spends about 340 ps in two slow stages, because x carries eight
+       branches' select drains.
+     - serious
+     - A faster x (shared select drains, a smaller PMOS side, the half buffer's threshold
+       back toward mid-supply), 0.16 to 0.2 um for the select NMOS and the half buffer's
+       NMOS, several times the area in the two half buffers and root branches.
+     - `make mux16-mismatch`, and the yield row at both slow corners
+   * - 36
+     - The two root branches' selects were driven unequally (root, held only by rootsel's
+       keeper, on the even PMOS select), which made even inputs 2.3 ps slower than odd ones
+       at slow_cold in the whole circuit and 3 ps in `make mux16-delays`.
+     - serious
+     - Two identical inverter pairs drive the four root selects, the PMOS select from the
+       first inverter and the NMOS select from the second. In `make mux16-delays` at
+       slow_cold the largest adjacent difference fell to 0.4 ps.
+     - `make mux16-delays` at every corner, and mux16's adjacent-input row once drawn
+   * - 37
+     - pi_core's output inverters still drive each phase at 4 and 2 um, while the branch
+       puts about 2.1 um2 of gate on each phase against 0.6 um2. The extra charge is
+       estimated at about 0.55 mW at typ, over the 0.41 mW left under the total power
+       limit, and the smallest and largest steps at both cold corners come within 2.4 to
+       3.0 ps of the 15 ps limit on the schematic.
+     - serious
+     - Cut the phase load first (the data PMOS serves only the unsampled edge), then size
+       pi_core's output inverters for what remains and rerun pi_core's row, the power
+       testbench and the steps rows.
+     - pi_core.toml, the power row and the steps rows
+   * - 38
+     - A reset in mid-sweep sets the selects to code 0 at once, and at the next load the
+       root can stay on the even half while its select moves to code 0, so branches with
+       different phases drive x together and y's high time is cut short. The tree has the
+       same sequence.
+     - minor
+     - casweep_ctrl changes a half's select only with a load that takes the root off that
+       half, and the logic testbench gains a reset in mid-sweep with the root on the even
+       half and its code not 0.
+     - the logic testbench, once the case is added

@@ -380,3 +380,114 @@ def test_root_delay_takes_the_greatest_after_the_fall_of_y():
     root = logic_level(time, [1.7e-9, 3.8e-9])
     # 200 ps, then 300 ps after y falls
     assert benchpost.root_delay_ps(time, root, y, HIGH / 2, 0.5e-9) == pytest.approx(300.0, abs=1.0)
+
+
+def mux16_case(path, delays, visits=None, first_offset_ps=-4.0, early=(), tail=None):
+    """mux16 waveforms in which each input in turn drives y for two rises, with known delays.
+
+    A start-up visit of input 2 with a wrong delay comes first. The first rise of every
+    visit lies first_offset_ps off the input's delay. Each (input, extra_ps) of early is a
+    visit with extra_ps more delay ahead of the others, and tail is an input whose visit
+    ends the run after its first rise.
+    """
+    visits = list(range(3, 16)) + [0, 1, 2] if visits is None else visits
+    schedule = [(2, 700.0, 700.0)]
+    schedule += [(owner, delays[owner] + extra + first_offset_ps, delays[owner] + extra)
+                 for owner, extra in early]
+    schedule += [(owner, delays[owner] + first_offset_ps, delays[owner]) for owner in visits]
+    if tail is not None:
+        schedule.append((tail, delays[tail] + first_offset_ps, None))
+    bases = [1e-9] + [7e-9 + 3e-9 * index for index in range(len(schedule) - 1)]
+    time = np.arange(0.0, bases[-1] + 3e-9, 5e-12)
+    y_rises = []
+    for base, (owner, first, second) in zip(bases, schedule):
+        for period, delay in enumerate([first, second]):
+            if delay is not None:
+                y_rises.append(base + 0.3e-9 + period * 1e-9 + owner * 62.5e-12 + delay * 1e-12)
+    phases = []
+    for index in range(16):
+        # every phase runs at 1 GHz, high for half the period
+        rises = 0.3e-9 + index * 62.5e-12 + np.arange(0.0, time[-1] - 1e-9, 1e-9)
+        phases.append(clock(time, rises, 0.5e-9))
+    y = clock(time, y_rises, 0.45e-9)
+    signals = [[], [], [], [], [], [], []]
+    for owner, _, _ in schedule:
+        half, code = owner % 2, owner // 2
+        levels = [half] + [(code >> bit) & 1 if half == 0 else 0 for bit in range(3)] + \
+            [(code >> bit) & 1 if half == 1 else 0 for bit in range(3)]
+        for signal, level in zip(signals, levels):
+            signal.append(level)
+    waves = []
+    for levels in signals:
+        # change each line only between visits, 100 ps before the next one begins
+        edges = [base - 0.1e-9 for base, level, before in zip(bases, levels, [0] + levels[:-1])
+                 if level != before]
+        waves.append(logic_level(time, edges))
+    write_wrdata(path / "mux16_delays.txt", time, phases + [y] + waves)
+
+
+MUX16_NOMINAL = [480.0 + 0.25 * (index % 2) for index in range(16)]
+
+
+def mux16_delays(changes):
+    delays = list(MUX16_NOMINAL)
+    for index, change in changes.items():
+        delays[index] += change
+    return delays
+
+
+@pytest.mark.parametrize("changes, adjacent", [
+    # input 5 slower than input 6 by 4.25 ps
+    ({5: 3.0, 6: -1.0}, 4.25),
+    # input 9 faster than input 10 by 4.75 ps
+    ({9: -2.0, 10: 3.0}, 4.75),
+    # input 15 slower than input 0 by 5.25 ps, across the wrap
+    ({15: 2.0, 0: -3.0}, 5.25),
+])
+def test_mux16_delays_find_the_worst_adjacent_pair(tmp_path, changes, adjacent):
+    delays = mux16_delays(changes)
+    mux16_case(tmp_path, delays)
+    figures = benchpost.mux16_delays_figures(tmp_path)
+    for index in range(16):
+        assert figures[f"delay{index}_ps"] == pytest.approx(delays[index], abs=0.01)
+    assert figures["delay_min_ps"] == pytest.approx(min(delays), abs=0.01)
+    assert figures["delay_max_ps"] == pytest.approx(max(delays), abs=0.01)
+    assert figures["adjacent_max_ps"] == pytest.approx(adjacent, abs=0.02)
+
+
+def test_mux16_delays_take_the_last_second_rise(tmp_path):
+    # an earlier visit of input 4 is 8 ps slower, and input 5 ends the run with a first rise
+    mux16_case(tmp_path, mux16_delays({}), first_offset_ps=-30.0, early=[(4, 8.0)], tail=5)
+    figures = benchpost.mux16_delays_figures(tmp_path)
+    assert figures["delay4_ps"] == pytest.approx(480.0, abs=0.01)
+    assert figures["delay5_ps"] == pytest.approx(480.25, abs=0.01)
+    assert figures["delay_min_ps"] == pytest.approx(480.0, abs=0.01)
+    assert figures["adjacent_max_ps"] == pytest.approx(0.25, abs=0.02)
+
+
+@pytest.mark.parametrize("absent", [7, 2])
+def test_mux16_input_that_never_drives_y_fails(tmp_path, absent):
+    # input 2 drives y during the start-up only, which does not count
+    mux16_case(tmp_path, mux16_delays({}), visits=[index for index in range(16) if index != absent])
+    with pytest.raises(measure.MeasureError, match=f"input {absent} never drove y"):
+        benchpost.mux16_delays_figures(tmp_path)
+
+
+def test_mux16_delays_without_a_waveform_fail(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no waveform"):
+        benchpost.mux16_delays_figures(tmp_path)
+
+
+def test_mux16_delays_from_a_garbled_waveform_fail(tmp_path):
+    (tmp_path / "mux16_delays.txt").write_text("0.0 1.2 0.0 1.2\n1e-12 1.2 oops\n")
+    with pytest.raises(measure.MeasureError, match="garbled"):
+        benchpost.mux16_delays_figures(tmp_path)
+
+
+def test_mux16_delays_print_their_figures(tmp_path, monkeypatch, capsys):
+    mux16_case(tmp_path, mux16_delays({5: 3.0, 6: -1.0}))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["benchpost", "mux16_delays"]) == 0
+    printed = capsys.readouterr().out
+    assert "delay5_ps = 483.25\n" in printed
+    assert "adjacent_max_ps = 4.25\n" in printed

@@ -242,6 +242,27 @@ the run above). `python3 -m casweep.mismatch` summarises both.
 | fixed seeds, run above | slow_cold | 38 of 40 | 16.58 | 3.93 | 29.54 |
 | seed 4242 | slow_cold | 40 of 40 | 15.71 | 3.49 | 23.88 |
 
+### mux16
+
+mux16 is still the NAND tree of the run above. Its own figures come from two targets
+that run outside CI, both on the schematic of the run above (spice/mux16.sp is unchanged
+since commit 7065179). `make mux16-delays` drives each input like pi_core's outputs and
+loads y with rootsel and sampclk, and gives each input's delay to y.
+
+| Corner | Delay, least (ps) | Delay, most (ps) | Largest difference between adjacent inputs (ps) |
+|---|---|---|---|
+| typ | 514.69 | 514.96 | 0.22 |
+| slow_hot | 798.64 | 799.88 | 1.22 |
+| slow_cold | 695.51 | 696.52 | 1.01 |
+| fast_cold | 353.79 | 354.07 | 0.23 |
+
+`make mux16-mismatch` runs the steps testbench at slow_cold on signoff's 20 fixed samples
+with the kit's mismatch switched off in every device outside mux16, and pi_core from its
+schematic. Each step less the nominal run's same step has a sigma of 7.27 ps, each
+sample's worst has a sigma of 4.39 ps, and the largest is 23.07 ps. The plan's budget for
+mux16 is 3 ps. A first one-hot candidate, with every phase through the same gates, is
+described in `doc/design_notes.rst` with the figures that keep it out of the circuit so far.
+
 ### pi_core, schematic and extracted
 
 pi_core is drawn by `layout/pi_core.py` (`make layout`), which also writes the picture
@@ -338,10 +359,14 @@ Newton iterations evaluates about 670 PSP transistors, half of them in mux16, in
 
 ## Known limitations
 
-- mux16's random step error, about 6 to 7 ps sigma at the slow corners, is about twice
-  its 3 ps budget, so the mismatch yield at slow_cold is met with no sample to spare on
-  the fixed seeds (38 of 40). A mux16 with fewer gate levels on its data path and larger
-  data devices, drawn with the matching it needs, is the next design step.
+- mux16's random step error, 7.27 ps sigma at slow_cold with mismatch in mux16 alone
+  (`make mux16-mismatch`), is more than twice its 3 ps budget, so the mismatch yield at
+  slow_cold is met with no sample to spare on the fixed seeds (38 of 40). The first
+  one-hot candidate gives 4.62 ps in the same measurement and was kept out of the circuit
+  for its timing margins and phase load (`doc/design_notes.rst`).
+- A reset in mid-sweep sets both halves' selects to code 0 at once, so the half that the
+  root listens to can change its select while it drives y. No testbench runs this on the
+  transistors, and it stands on the pending list.
 - The stretch rows (every step within 62.5 +/- 8 ps) are missed at fast_cold, where the
   steps run from 51.9 to 71.5 ps with pi_core extracted.
 - In 7 of the 40 slow_hot mismatch samples the divider node Q settles less than 60 ps
@@ -384,6 +409,8 @@ Other targets:
 | `make comparator` | the comparator's kickback and decision time at three corners, in `build/comparator.log` |
 | `make flow` | casweep_ctrl through the stock OpenROAD flow into `build/flow`, and its figures |
 | `make mismatch-seed SEED=N` | the steps testbench's 40 mismatch samples at both slow corners (`SEED_CORNERS`) on seed N, summarised in `build/seedN.txt` |
+| `make mux16-delays` | each input's delay through mux16 to y and the largest difference between adjacent inputs at the four corners, with mux16 driven like pi_core's outputs and loaded by rootsel and sampclk, in `build/mux16-delays.txt` |
+| `make mux16-mismatch` | the steps testbench at slow_cold on 20 samples with mismatch in mux16 alone and pi_core from its schematic, and the spread of the steps against the nominal run, in `build/mux16-mismatch.txt` |
 | `make steps-schematic` | the steps testbench at the four corners on the schematic, in `build/steps-schematic` |
 | `make plots RUN=FOLDER` | the datasheet's plots in `doc/` from a whole sign-off run's folder and `build/steps-schematic` |
 
