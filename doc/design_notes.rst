@@ -614,8 +614,27 @@ a deck of mux16 alone at slow_cold with ideal phase drivers and 12 mismatch samp
   power limit, before pi_core's output inverters are resized for the load. The power
   testbench was not run on the candidate.
 
-The next candidate must make x faster rather than its devices wider (select drains shared
-between branch pairs, a smaller PMOS side), draw the select NMOS and the half buffer's NMOS
-at 0.16 to 0.2 um, give the half buffers and the root branches several times their area,
-time the root window on the select lines that the data path sees, and leave the halves'
-high time as flat over the corners as the tree's.
+Steps towards the next candidate were tried in the deck of mux16 alone at slow_cold, each
+on the same 12 seeds as the first candidate's 4.0 ps path sigma, each change on top of the
+one above:
+
+============================================================== ========== ========
+Change                                                         Sigma (ps) High (%)
+============================================================== ========== ========
+first candidate                                                3.98       45.3
+select NMOS, half buffer NMOS and root select NMOS at 0.2 um   3.65       44.6
+select drains on x shared between branch pairs                 3.57       44.5
+half buffer P 8 / 0.25 and N 8 / 0.2, root data NMOS 8 / 0.3   2.87       45.8
+data PMOS 6, select PMOS 10, data NMOS 5 / 0.25, larger stages 2.30       61.1
+============================================================== ========== ========
+
+Sigma is that of the path from a phase to y, and the high time is the half's. In the last
+row the half buffer is P 10 / 0.3 and N 10 / 0.2 and the root data NMOS is 10 / 0.35.
+The deck's ideal phases are high for 49 % of the period. In the whole circuit at slow_cold,
+where pi_core's phases are high for 55 %, the first candidate's halves were high for 53.5 %
+against 45.3 % in the deck. Larger half buffers and root
+branches and longer select devices cut the spread without moving the high time, while a
+smaller PMOS side cuts pi_core's load but lets the halves stay high for 61 % at slow_cold.
+The next candidate must therefore keep x's rise fast some other way than with the PMOS
+side's width, time the root window on the select lines that the data path sees, and leave
+the halves' high time as flat over the corners as the tree's.
