@@ -244,10 +244,10 @@ the run above). `python3 -m casweep.mismatch` summarises both.
 
 ### mux16
 
-mux16 is still the NAND tree of the run above. Its own figures come from two targets
-that run outside CI, both on the schematic of the run above (spice/mux16.sp is unchanged
-since commit 7065179). `make mux16-delays` drives each input like pi_core's outputs and
-loads y with rootsel and sampclk, and gives each input's delay to y.
+mux16 is still the NAND tree of the run above (spice/mux16.sp is unchanged since commit
+7065179). Its own figures come from two targets that run outside CI, both run on this
+schematic when they were added in commit bba76b0. `make mux16-delays` drives each input
+like pi_core's outputs, loads y with rootsel and sampclk, and gives each input's delay to y.
 
 | Corner | Delay, least (ps) | Delay, most (ps) | Largest difference between adjacent inputs (ps) |
 |---|---|---|---|
