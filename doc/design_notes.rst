@@ -635,6 +635,16 @@ where pi_core's phases are high for 55 %, the first candidate's halves were high
 against 45.3 % in the deck. Larger half buffers and root
 branches and longer select devices cut the spread without moving the high time, while a
 smaller PMOS side cuts pi_core's load but lets the halves stay high for 61 % at slow_cold.
+A half built as two nodes of four branches each, each node with its buffer, then a
+tristate 2:1 stage on the top select bit and an inverter, gave 2.01 ps of path sigma in
+the same deck with the fourth row's devices, at 302 devices for the whole mux16, because
+both nodes share one 2-bit decoder. Each node carries half the drains, so x rose about as
+fast as it fell. Its halves were high for 42.7 % at typ, 48.3 % at slow_cold and 44.1 % at
+fast_cold. Buffers with equal channel lengths, or with two devices in series on both
+sides, left 5.7 to 10.4 % between typ and slow_cold. The tree's halves move only as much as
+pi_core's phases do (49.8 and 52.8 % at typ and slow_cold, against 52.6 and 55.4 %), and why
+the tristate stages spread more over the corners was not found.
+
 The next candidate must therefore keep x's rise fast some other way than with the PMOS
 side's width, time the root window on the select lines that the data path sees, and leave
 the halves' high time as flat over the corners as the tree's.
