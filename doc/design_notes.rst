@@ -569,7 +569,7 @@ a deck of mux16 alone at slow_cold with ideal phase drivers and 12 mismatch samp
   charges to the supply less its own threshold while the phase is low, so its threshold
   sets where the data device's discharge starts.
 - With the selects at the rails and the data devices next to x instead, the branch was
-  faster and its sigma dropped to about 2.2 ps. In the whole circuit, though, the halves
+  faster and the half's sigma dropped to about 2.3 ps. In the whole circuit, though, the halves
   stayed high for 61 to 65 % of the period at slow_cold and the root switched while a half
   was high, because x's swing reached the phase lines and the inner nodes of the idle
   branches through the data devices. The plan's order, select next to x, was kept.
@@ -585,9 +585,10 @@ a deck of mux16 alone at slow_cold with ideal phase drivers and 12 mismatch samp
   on the others) the even inputs were 3 ps slower than the odd ones at slow_cold in `make
   mux16-delays`, against 1.0 ps for the tree. Two identical inverter pairs, one driven by
   root and one by the first's output, each with its PMOS select on the first inverter and
-  its NMOS select on the second, brought that to 0.4 ps (a version with a fifth inverter
-  in front of the even pair, 360 devices), at 358 devices against the tree's 356. root then
-  drives one inverter, so it switches earlier: 50 ps after the window opens at fast_cold,
+  its NMOS select on the second, brought that to 0.4 ps in a version with a fifth inverter
+  in front of the even pair (360 devices). The version with 358 devices, against the tree's
+  356, drives the even pair from the odd pair's first inverter instead and was not run in
+  that testbench. root then drives one inverter, so it switches earlier: 50 ps after the window opens at fast_cold,
   and 117 ps before it closes at slow_cold, both measured at root, ahead of the select
   lines that the data path sees. At slow_hot Q then settled 57 ps before y fell.
 - The first candidate's halves are high for 46.0 % of the period at typ, 53.5 % at
@@ -632,15 +633,16 @@ Sigma is that of the path from a phase to y, and the high time is the half's. In
 row the half buffer is P 10 / 0.3 and N 10 / 0.2 and the root data NMOS is 10 / 0.35.
 The deck's ideal phases are high for 49 % of the period. In the whole circuit at slow_cold,
 where pi_core's phases are high for 55 %, the first candidate's halves were high for 53.5 %
-against 45.3 % in the deck. Larger half buffers and root
-branches and longer select devices cut the spread without moving the high time, while a
-smaller PMOS side cuts pi_core's load but lets the halves stay high for 61 % at slow_cold.
+against 45.3 % in the deck. Larger half buffers and root branches and longer select
+devices cut the spread without moving the high time, while a smaller PMOS side cuts
+pi_core's load but lets the halves stay high for 61 % at slow_cold in the deck.
+
 A half built as two nodes of four branches each, each node with its buffer, then a
 tristate 2:1 stage on the top select bit and an inverter, gave 2.01 ps of path sigma in
 the same deck with the fourth row's devices, at 302 devices for the whole mux16, because
 both nodes share one 2-bit decoder. Each node carries half the drains, so x rose about as
-fast as it fell. Its halves were high for 42.7 % at typ, 48.3 % at slow_cold and 44.1 % at
-fast_cold. Buffers with equal channel lengths, or with two devices in series on both
+fast as it fell. In the deck its halves were high for 42.7 % at typ, 48.3 % at slow_cold
+and 44.1 % at fast_cold. Buffers with equal channel lengths, or with two devices in series on both
 sides, left 5.7 to 10.4 % between typ and slow_cold. The tree's halves move only as much as
 pi_core's phases do (49.8 and 52.8 % at typ and slow_cold, against 52.6 and 55.4 %), and why
 the tristate stages spread more over the corners was not found.
