@@ -457,7 +457,8 @@ the circuit. Each fix below is for the next candidate, and none is covered by a 
      - serious
      - Two identical inverter pairs drive the four root selects, the PMOS select from the
        first inverter and the NMOS select from the second. In `make mux16-delays` at
-       slow_cold the largest adjacent difference fell to 0.4 ps.
+       slow_cold the largest adjacent difference fell to 0.4 ps, in a version whose even
+       pair has an inverter of its own in front.
      - `make mux16-delays` at every corner, and mux16's adjacent-input row once drawn
    * - 37
      - pi_core's output inverters still drive each phase at 4 and 2 um, while the branch
