@@ -642,11 +642,16 @@ tristate 2:1 stage on the top select bit and an inverter, gave 2.01 ps of path s
 the same deck with the fourth row's devices, at 302 devices for the whole mux16, because
 both nodes share one 2-bit decoder. Each node carries half the drains, so x rose about as
 fast as it fell. In the deck its halves were high for 42.7 % at typ, 48.3 % at slow_cold
-and 44.1 % at fast_cold. Buffers with equal channel lengths, or with two devices in series on both
-sides, left 5.7 to 10.4 % between typ and slow_cold. The tree's halves move only as much as
-pi_core's phases do (49.8 and 52.8 % at typ and slow_cold, against 52.6 and 55.4 %), and why
-the tristate stages spread more over the corners was not found.
+and 44.1 % at fast_cold. Buffers with equal channel lengths, or with two devices in
+series on both sides, left 5.7 to 10.4 % between typ and slow_cold. The tree's halves move only as much as
+pi_core's phases do (49.8 and 52.8 % at typ and slow_cold, against 52.6 and 55.4 %).
+With every device of the two-node half at 0.2 um and the PMOS sides of the branches and the
+2:1 stage at 14 um, the deck's halves were high for 47.6, 50.3 and 48.0 % at typ, slow_cold
+and fast_cold, and at 18 um for 42.4, 44.0 and 44.4 %, with 2.41 and 2.66 ps of path sigma.
+Equal channel lengths and strong PMOS sides narrowed the spread in these runs, but a data
+PMOS of 14 to 18 um by 0.2 um puts 2.8 to 3.6 um2 of gate on each phase line, against
+1.3 um2 in the first candidate.
 
-The next candidate must therefore keep x's rise fast some other way than with the PMOS
-side's width, time the root window on the select lines that the data path sees, and leave
-the halves' high time as flat over the corners as the tree's.
+The next candidate must therefore keep x's rise fast and the channel lengths equal without
+a wide data PMOS on the phase lines, time the root window on the select lines that the data
+path sees, and leave the halves' high time as flat over the corners as the tree's.
