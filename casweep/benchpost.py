@@ -23,12 +23,12 @@ VTH_TOLERANCE_V = 0.5e-3
 OVERLAP_TOLERANCE_V = 0.125e-3
 SAMPLE_PERIOD_S = 2e-9
 CLOCK_PERIOD_S = 1e-9
-STEPS_COLUMNS = ["s", "root", "even", "odd", "y", "q", "load"] + \
-    [f"sel{half}{bit}" for half in "eo" for bit in range(3)] + [f"ph{index}" for index in range(16)]
+SELECT_COLUMNS = [f"sel{half}{bit}" for half in "eo" for bit in range(3)]
+STEPS_COLUMNS = ["s", "root", "even", "odd", "y", "q", "load"] + SELECT_COLUMNS + \
+    [f"ph{index}" for index in range(16)]
 LOCATE_COLUMNS = ["done", "tick"] + [f"edge{bit}" for bit in range(5)] + ["found"]
 INPUTS = 16
-MUX16_COLUMNS = [f"ph{index}" for index in range(INPUTS)] + ["y", "root"] + \
-    [f"sel{half}{bit}" for half in "eo" for bit in range(3)]
+MUX16_COLUMNS = [f"ph{index}" for index in range(INPUTS)] + ["y", "root"] + SELECT_COLUMNS
 # In the mux16 bench y first rises between 0.5 and 1.6 ns after power-up, and from its third
 # rise on each input's delay was within 0.15 ps of the same input's one sweep later, so rises
 # before 6 ns are left out as the start-up.
@@ -462,12 +462,13 @@ def input_delays_ps(time, phases, y, root, lines, level, start):
     left latches its next select right after it.
     """
     rises, owners = rise_owners(time, y, root, lines, level, start)
+    phase_rises = [measure.crossings(time, phase, level) for phase in phases]
     delays = {}
     for index in range(1, rises.size):
         owner = owners[index]
         if owners[index - 1] != owner:
             continue
-        edges = measure.crossings(time, phases[owner], level)
+        edges = phase_rises[owner]
         edges = edges[edges < rises[index]]
         if edges.size:
             delays[owner] = (rises[index] - edges[-1]) * 1e12

@@ -231,18 +231,13 @@ def step_differences(folder, expected, corner=CORNER):
     nominal = folder / corner
     if not nominal.is_dir():
         raise measure.MeasureError(f"no nominal run {nominal}")
-    samples = []
-    for sample in folder.iterdir():
-        match = plots.SAMPLE_FOLDER.match(sample.name)
-        if match and match["corner"] == corner and sample.is_dir():
-            samples.append((int(match["seed"]), sample))
+    samples = plots.corner_samples(folder, corner)
     if len(samples) != expected:
         raise measure.MeasureError(f"{len(samples)} mismatch samples at {corner} under {folder}, "
                                    f"not {expected}")
-    samples.sort()
     reference = steps_of(nominal)
-    rows = np.array([steps_of(sample) - reference for _, sample in samples])
-    return rows, [sample for _, sample in samples]
+    rows = np.array([steps_of(sample) - reference for sample in samples])
+    return rows, samples
 
 
 def summary(differences):

@@ -82,18 +82,24 @@ def bench_folder(run, bench, corner):
     return folder
 
 
-def sample_folders(run, bench, corner):
-    """Mismatch-sample folders of a bench at one corner, in seed order."""
-    parent = Path(run) / "spec" / bench
+def corner_samples(parent, corner):
+    """Mismatch-sample folders at one corner under a bench's own folder, in seed order."""
+    parent = Path(parent)
     folders = []
     if parent.is_dir():
         for folder in parent.iterdir():
             match = SAMPLE_FOLDER.match(folder.name)
             if match and match.group("corner") == corner and folder.is_dir():
                 folders.append((int(match.group("seed")), folder))
+    return [folder for _, folder in sorted(folders)]
+
+
+def sample_folders(run, bench, corner):
+    """Mismatch-sample folders of a bench at one corner, in seed order."""
+    folders = corner_samples(Path(run) / "spec" / bench, corner)
     if not folders:
         raise measure.MeasureError(f"no {bench} samples at {corner} in {run}")
-    return [folder for _, folder in sorted(folders)]
+    return folders
 
 
 def locate_plot(folder, target):
