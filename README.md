@@ -328,34 +328,40 @@ crossed`). Every row was met there after the trim step was widened.
 
 ### CPU time
 
-The whole `bash .ci/run` above took 28 minutes on 8 cores and 11,639 CPU seconds (11,586
-user and 52 system, `/usr/bin/time` on the whole run). The table gives each testbench's
-time per run, the span from a run's command file to its last log in the same run, from
-`python3 -m casweep.runtimes build/signoff/casweep`. Every core ran one single-threaded
-simulation or the flow.
+The last whole `bash .ci/run`, in a fresh clone of commit f8e499f with an empty HOME, took
+58 minutes on 8 cores and 23,325 CPU seconds (23,181 user and 144 system, `/usr/bin/time`
+on the whole run). Its circuits are those of the run above, and its 24 rows gave exactly
+the figures of the results table. It ran in one of the machine's slow phases, in which the
+same work takes about twice as long as in the run of cc48ab6 (28 minutes, 11,639 CPU
+seconds). The table gives each testbench's time per run, the span from a run's command
+file to its last log in the same run, from `python3 -m casweep.runtimes
+build/signoff/casweep`. Every core ran one single-threaded simulation or the flow.
 
 | Testbench | Simulated | Time per run (s) | Runs | Sum (s) |
 |---|---|---|---|---|
-| steps | 40 ns, whole sampling path and the steps driver | 59 to 144 | 84 | 6,887 |
-| cal | 115 ns, front end and logic | 17 to 38 | 36 | 870 |
-| locate | 228 ns, whole circuit and logic | 385 to 570 | 4 | 1,859 |
-| power | 206 ns, whole circuit and logic, and the logic's estimate | 425 | 1 | 425 |
-| hold | 35 ns | 14 to 23 | 4 | 75 |
-| trim | 22 runs of about 10 ns | 42 to 47 | 4 | 177 |
-| model | block runs, then 134 ns of the whole circuit and logic | 429 | 1 | 429 |
-| prediction | block runs and the model's full sweeps | 67 to 125 | 4 | 360 |
-| flow | stock OpenROAD flow and timing at two corners | 169 | 1 | 169 |
-| logic | reset test, sequence check and cocotb testbench | 2 | 1 | 2 |
-| prediction with the mux16 slip (fault) | as prediction | 68 to 116 | 4 | 354 |
-| logic with the last-vote slip (fault) | as logic | 2 | 1 | 2 |
-| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 8 to 14 | 4, plus 4 for a fault | 83 |
+| steps | 40 ns, whole sampling path and the steps driver | 138 to 225 | 84 | 14,357 |
+| cal | 115 ns, front end and logic | 29 to 66 | 36 | 1,736 |
+| locate | 228 ns, whole circuit and logic | 713 to 1,152 | 4 | 3,581 |
+| power | 206 ns, whole circuit and logic, and the logic's estimate | 782 | 1 | 782 |
+| hold | 35 ns | 24 to 46 | 4 | 137 |
+| trim | 22 runs of about 10 ns | 62 to 82 | 4 | 280 |
+| model | block runs, then 134 ns of the whole circuit and logic | 775 | 1 | 775 |
+| prediction | block runs and the model's full sweeps | 136 to 265 | 4 | 751 |
+| flow | stock OpenROAD flow and timing at two corners | 257 | 1 | 257 |
+| logic | reset test, sequence check and cocotb testbench | 4 | 1 | 4 |
+| prediction with the mux16 slip (fault) | as prediction | 159 to 258 | 4 | 805 |
+| logic with the last-vote slip (fault) | as logic | 4 | 1 | 4 |
+| pi_phases (pi_core.toml) | 9 ns, pi_core extracted | 12 to 26 | 4, plus 4 for a fault | 150 |
 
-The testbenches that the model, the logic's cocotb testbench and the flow added, with
-their faults' reruns, took 1,316 s, 19.1 % of the steps testbench's 6,887 s in the same
-run, within the fifth allowed them. The steps testbench is held to a 10 ps step limit,
-because 12.5 to 20 ps limits put steps 1.5 to 2.4 ps off a converged run, and each of its
-Newton iterations evaluates about 670 PSP transistors, half of them in mux16, in 4.0 to
-4.6 ms.
+The run passed 30 minutes because of the machine's speed, and the steps testbench (62 % of
+the CPU time) and the locate testbench (whose fast_cold run, 1,152 s, finished last) took
+it there. The testbenches that the model, the logic's cocotb testbench and the flow added,
+with their faults' reruns, took 2,596 s, 18.1 % of the steps testbench's 14,357 s in the
+same run, within the fifth allowed them. The mux16 targets (`make mux16-delays`, `make
+mux16-mismatch`) run outside CI and took none of it. The steps testbench is held to a 10 ps
+step limit, because 12.5 to 20 ps limits put steps 1.5 to 2.4 ps off a converged run, and
+each of its Newton iterations evaluates about 670 PSP transistors, half of them in mux16,
+in 4.0 to 4.6 ms.
 
 ## Known limitations
 
