@@ -78,7 +78,8 @@ rings: norings
 	@cat build/rings/steps.txt
 
 # each block's shortest bench at the crossed corners, outside CI
-CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold
+CROSSED_CORNERS := ss_cold_high,ff_hot_low,ss_bcs_cold,ss_bcs_hot,ff_wcs_cold,ff_hot_high,ss_hot_high,ff_cold_low
+CROSSED_CORNERS := $(CROSSED_CORNERS),tt_hot_high,tt_hot_low,tt_cold_high,tt_cold_low
 crossed: all
 	@mkdir -p build
 	signoff sim benches/crossed.toml pi_phases steps hold trim cal --corner $(CROSSED_CORNERS) \

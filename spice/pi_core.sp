@@ -22,43 +22,47 @@ XRIN12 drive12 in12 vss rppd w=0.5u l=8u b=0
 
 * mix pairs into 45 degree phases
 * The rising edge of a mixed phase is set by the leading half's PMOS against
-* the lagging half's NMOS, whose ratio drifts with process and supply, so the
-* two halves are sized apart. Equal halves left the mixed phases 10 to 19 ps
-* late at typ and fast_cold and 10 ps early at slow_cold.
+* the lagging half's NMOS, whose ratio drifts with process, supply and
+* temperature. The lagging NMOS is kept narrow, so that this fight sets little
+* of the edge, and the leading PMOS is sized to centre it.
 XMPMID0A mid0 in8 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u ; pass-through pair, P ratio and size tuned with the ring
 XMNMID0A mid0 in8 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID0B mid0 in8 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID0B mid0 in8 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMPMID2A mid2 in8 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u ; leading input, wider PMOS keeps the rising mixed edge centred from ff to ss
+XMPMID2A mid2 in8 vdd vdd sg13_lv_pmos w=4.3u l=0.13u ng=1 as=1.462p ad=1.462p ps=9.28u pd=9.28u ; leading input, wider PMOS centres the rising mixed edge
 XMNMID2A mid2 in8 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID2B mid2 in12 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
-XMNMID2B mid2 in12 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u ; lagging input, narrower NMOS for the same reason
+XMNMID2B mid2 in12 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; lagging input, narrow so that the fight moves the edge little over the corners
 XMPMID4A mid4 in12 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID4A mid4 in12 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID4B mid4 in12 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID4B mid4 in12 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMPMID6A mid6 in12 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
+XMPMID6A mid6 in12 vdd vdd sg13_lv_pmos w=4.3u l=0.13u ng=1 as=1.462p ad=1.462p ps=9.28u pd=9.28u
 XMNMID6A mid6 in12 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID6B mid6 in0 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
-XMNMID6B mid6 in0 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+XMNMID6B mid6 in0 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMPMID8A mid8 in0 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID8A mid8 in0 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID8B mid8 in0 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID8B mid8 in0 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMPMID10A mid10 in0 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
+XMPMID10A mid10 in0 vdd vdd sg13_lv_pmos w=4.3u l=0.13u ng=1 as=1.462p ad=1.462p ps=9.28u pd=9.28u
 XMNMID10A mid10 in0 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID10B mid10 in4 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
-XMNMID10B mid10 in4 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+XMNMID10B mid10 in4 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 XMPMID12A mid12 in4 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID12A mid12 in4 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID12B mid12 in4 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
 XMNMID12B mid12 in4 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
-XMPMID14A mid14 in4 vdd vdd sg13_lv_pmos w=5.2u l=0.13u ng=1 as=1.768p ad=1.768p ps=11.08u pd=11.08u
+XMPMID14A mid14 in4 vdd vdd sg13_lv_pmos w=4.3u l=0.13u ng=1 as=1.462p ad=1.462p ps=9.28u pd=9.28u
 XMNMID14A mid14 in4 vss vss sg13_lv_nmos w=1.45u l=0.13u ng=1 as=0.493p ad=0.493p ps=3.58u pd=3.58u
 XMPMID14B mid14 in8 vdd vdd sg13_lv_pmos w=3.65u l=0.13u ng=1 as=1.241p ad=1.241p ps=7.98u pd=7.98u
-XMNMID14B mid14 in8 vss vss sg13_lv_nmos w=1.3u l=0.13u ng=1 as=0.442p ad=0.442p ps=3.28u pd=3.28u
+XMNMID14B mid14 in8 vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * mix pairs into 22.5 degree phases
+* The timed edge here falls, set by the leading half's NMOS against the
+* lagging half's PMOS. Where the leading input is a stage 1 mixed phase, its
+* slow edge leaves that fight to decide the timing, so the lagging PMOS there
+* is about half width.
 XMPFINE0A fine0 mid8 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u ; also the load that slows the stage 1 edges
 XMNFINE0A fine0 mid8 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE0B fine0 mid8 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
@@ -72,8 +76,8 @@ XMNFINE2A fine2 mid10 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.71
 XMPFINE2B fine2 mid10 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE2B fine2 mid10 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE3A fine3 mid10 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
-XMNFINE3A fine3 mid10 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
-XMPFINE3B fine3 mid12 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XMNFINE3A fine3 mid10 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u ; as wide as a pass-through half
+XMPFINE3B fine3 mid12 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; half width, which holds ph11 within 6 ps of centre from ss at -40 C to ff at 125 C
 XMNFINE3B fine3 mid12 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 XMPFINE4A fine4 mid12 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE4A fine4 mid12 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
@@ -88,8 +92,8 @@ XMNFINE6A fine6 mid14 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.71
 XMPFINE6B fine6 mid14 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE6B fine6 mid14 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE7A fine7 mid14 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
-XMNFINE7A fine7 mid14 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
-XMPFINE7B fine7 mid0 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XMNFINE7A fine7 mid14 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMPFINE7B fine7 mid0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMNFINE7B fine7 mid0 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 XMPFINE8A fine8 mid0 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE8A fine8 mid0 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
@@ -104,8 +108,8 @@ XMNFINE10A fine10 mid2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.7
 XMPFINE10B fine10 mid2 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE10B fine10 mid2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE11A fine11 mid2 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
-XMNFINE11A fine11 mid2 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
-XMPFINE11B fine11 mid4 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XMNFINE11A fine11 mid2 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMPFINE11B fine11 mid4 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMNFINE11B fine11 mid4 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 XMPFINE12A fine12 mid4 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE12A fine12 mid4 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
@@ -120,8 +124,8 @@ XMNFINE14A fine14 mid6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.7
 XMPFINE14B fine14 mid6 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
 XMNFINE14B fine14 mid6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
 XMPFINE15A fine15 mid6 vdd vdd sg13_lv_pmos w=4.75u l=0.13u ng=1 as=1.615p ad=1.615p ps=10.18u pd=10.18u
-XMNFINE15A fine15 mid6 vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 as=0.7072p ad=0.7072p ps=4.84u pd=4.84u
-XMPFINE15B fine15 mid8 vdd vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.496p ad=1.496p ps=9.48u pd=9.48u
+XMNFINE15A fine15 mid6 vss vss sg13_lv_nmos w=2.1u l=0.13u ng=1 as=0.714p ad=0.714p ps=4.88u pd=4.88u
+XMPFINE15B fine15 mid8 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMNFINE15B fine15 mid8 vss vss sg13_lv_nmos w=1.93u l=0.13u ng=1 as=0.6562p ad=0.6562p ps=4.54u pd=4.54u
 
 * buffer the phases out
