@@ -324,6 +324,94 @@ Crossed corners
   the trim range over 28 mV (trim bench, make crossed). Every capacitor of the trim,
   reference and half-step chains is now 12 % longer, which keeps their ratios.
 
+Mixed phases at ff, 1.32 V and 125 C
+------------------------------------
+
+- The locked corners pair fast transistors with 1.32 V only at -40 C, and the first
+  crossed set added no fast, high-supply, hot case. There, with bcs resistors and
+  capacitors, the steps testbench gave 46.9 to 78.6 ps, against 47.5 to 77.5 ps
+  (``signoff sim`` of the steps testbench at commit 7918fbe, nominal). pi_phases gave 48.0
+  to 77.5 ps on pi_core alone, so the fault was in pi_core's outputs. The corner is now
+  one of pi_core.toml's, and pi_phases missed its row there before the fix.
+- Every fourth phase (ph3, ph7, ph11 and ph15) came about 15 ps late. These phases come
+  from the stage 2 mixers whose leading input is a stage 1 mixed phase (fine11, fine15,
+  fine3 and fine7). Their timed edge falls when the leading half's NMOS overcomes the
+  lagging half's PMOS. A stage 1 mixed phase rises slowly, so the leading NMOS is only
+  partly on while the lagging PMOS is fully on, and the result of that fight, which drifts
+  with process, supply and temperature, decides the timing. The 8 % wider leading half
+  centred it only at the locked corners. Over 16 corners (the four locked ones and every
+  crossing of process, supply, temperature and passives in the ranges), ph3 sat from
+  -4.4 ps (tt, 1.08 V, -40 C) to +14.4 ps (ff, 1.32 V, 125 C) from the midpoint of its
+  neighbours. The stage 1 mixed phases, by the same fight between the lagging NMOS and the
+  leading PMOS, sat from -8.0 ps (slow_cold) to +1.3 ps from theirs.
+- Each change below was simulated alone with pi_phases at the 16 corners, on the extracted
+  netlist with the changed devices resized in it. A leading NMOS of 2.4 um in place of
+  2.08 moved ph3 4 to 5 ps earlier at every corner alike. A lagging PMOS of 3.0 um in place
+  of 4.4 moved it 7 ps earlier at ff and 1 ps at slow_cold, so its spread fell from 18.8 to
+  13.2 ps. Stage 2 rings of 0.6 and 1.1 kohm in place of 0.8 moved it by 0.7 ps or less.
+  A stage 1 lagging NMOS of 1.0 um in place of 1.3 moved the stage 1 mixed phases about
+  9 ps earlier at ff and 1 ps later at slow_cold.
+- The fight now decides less. In stage 1 the lagging NMOS of each mixed pair is 0.9 um
+  (was 1.3) and the leading PMOS 4.3 um (was 5.2), which recentres it. In the four stage
+  2 mixers led by a mixed phase the lagging PMOS is 2.4 um (was 4.4) and the leading NMOS
+  2.1 um (was 2.08). Over the 16 corners ph3 now sits within -4.5 to +5.6 ps of the
+  midpoint and the stage 1 mixed phases within -2.4 to +2.8 ps, and pi_core's steps on
+  the redrawn layout lie within 57.4 to 69.6 ps. This first attempt met the row, so no
+  other was made.
+- pi_core's mismatch, 20 samples at each slow corner on the extracted layout (``signoff
+  sim signoff/pi_core.toml pi_phases --corner slow_cold,slow_hot --samples 20``, before on
+  commit 7918fbe):
+
+  =========================================== ================ =============== =============== ==============
+  Figure                                      slow_cold before slow_cold after slow_hot before slow_hot after
+  =========================================== ================ =============== =============== ==============
+  worst-step sigma (ps)                       3.66             3.34            3.27            2.60
+  rms of the 16 step sigmas (ps)              2.52             2.48            2.16            2.10
+  mean of each sample's worst step error (ps) 12.26            7.55            7.18            5.64
+  largest worst step error (ps)               15.32            11.19           13.87           7.87
+  =========================================== ================ =============== =============== ==============
+
+- The steps testbench, nominal, before (commit 7918fbe) and after the fix, with pi_core
+  extracted. The locked corners come from ``signoff sim signoff/casweep.toml steps``, the
+  crossings from ``make crossed`` (after) and the same testbench on the same crossings
+  (before). The stretch rows, 62.5 +/- 8 ps, are now met at every locked corner.
+
+  ============= ================== =================
+  Corner        Steps before (ps)  Steps after (ps)
+  ============= ================== =================
+  typ           57.6 to 66.5       60.3 to 67.0
+  slow_hot      57.8 to 67.1       59.1 to 65.7
+  slow_cold     56.2 to 70.7       60.5 to 67.0
+  fast_cold     51.9 to 71.5       60.2 to 63.9
+  ss_cold_high  57.5 to 66.5       60.2 to 67.1
+  ss_hot_high   56.0 to 68.2       58.1 to 69.2
+  ss_bcs_cold   57.3 to 68.2       59.7 to 65.4
+  ss_bcs_hot    59.1 to 65.1       59.0 to 65.7
+  tt_cold_low   58.5 to 68.5       60.2 to 66.5
+  tt_cold_high  57.2 to 68.2       59.8 to 65.5
+  tt_hot_low    57.5 to 66.4       59.4 to 67.6
+  tt_hot_high   52.7 to 71.3       58.4 to 67.3
+  ff_cold_low   57.1 to 67.3       60.9 to 63.8
+  ff_hot_low    54.8 to 70.5       57.5 to 66.7
+  ff_hot_high   46.9 to 78.6       57.4 to 70.3
+  ff_wcs_cold   55.9 to 70.3       59.2 to 66.0
+  ============= ================== =================
+
+- The steps testbench's 40 fixed mismatch samples (``signoff sim signoff/casweep.toml
+  steps --corner slow_hot,slow_cold``) keep every step within 62.5 +/- 25 ps in 38 of 40
+  at slow_hot (39 before) and 40 of 40 at slow_cold (38 before). The two failing slow_hot
+  draws, 5 and 6, are 25.9 and 25.4 ps off, with the even/odd alternation of mux16's root
+  stage. On seed 4242 (the command of ``make mismatch-seed``) 40 of 40 pass at slow_hot,
+  as on the old circuit with the same draws (mean worst step error 13.91 ps against
+  14.35), and 39 of 40 at slow_cold, where the old circuit kept all 40.
+- That slow_cold draw (42420035) fails at start-up. A runt pulse on y at 2.0 ns, 157 ps
+  wide, brought the first strobe forward, so the first ROOT change from the steps driver
+  reached rootsel 26 ps after the load meant to take it. The root followed ROOT one
+  strobe late for that step, and the sweep's first step took two phases (126.3 ps). Its
+  other 15 steps lie within 43.4 to 78.9 ps. The timing of the start-up depends on when pi_core's
+  phases first swing, so the change moved which draws meet it. Nothing in the testbench
+  or the circuit bounds this race, and it was left as it is.
+
 Mismatch yield of the steps
 ---------------------------
 

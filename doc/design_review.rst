@@ -481,3 +481,24 @@ the circuit. Each fix below is for the next candidate, and none is covered by a 
        half, and the logic testbench gains a reset in mid-sweep with the root on the even
        half and its code not 0.
      - the logic testbench, once the case is added
+
+Review of the crossed corners
+-----------------------------
+
+Entry 39 came from a run at a crossing of the ranges that the locked corners leave out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - At ff, 1.32 V and 125 C the steps ran from 46.9 to 78.6 ps, because the mixers led
+       by a stage 1 mixed phase came 15 ps late.
+     - minor
+     - Narrower fighting devices in the mixers
+     - pi_phases at ff_hot_high in CI, `make crossed`
