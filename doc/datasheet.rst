@@ -127,10 +127,10 @@ not guaranteed.
 Power
 -----
 
-casweep draws 7.59 mW at typical (1.2 V, 27 C, 1 GHz clock, a sample every 2 ns) during a
-sweep, against 8 mW in the specification. This is the analog part, 5.45 mW, plus the
-logic's share, 2.14 mW, both taken over one whole sweep of the power testbench in the CI
-run of commit cc48ab6. The analog part is the supply current of the whole circuit in
+casweep draws 7.46 mW at typical (1.2 V, 27 C, 1 GHz clock, a sample every 2 ns) during a
+sweep, against 8 mW in the specification. This is the analog part, 5.33 mW, plus the
+logic's share, 2.13 mW, both taken over one whole sweep of the power testbench in the CI
+run of commit 37aa30f. The analog part is the supply current of the whole circuit in
 ngspice. The logic's share is estimated from casweep_ctrl synthesised onto the kit's
 standard cells, simulated in Icarus on the logic inputs of the same run and reported by
 OpenSTA. That estimate has no clock tree or placed wires, and it counts the flip-flops'
@@ -143,17 +143,20 @@ A model of the sampler (``casweep/model.py``) predicts the located shift of ever
 position across the 2 ns period, in 1 ps steps, for shifts of +/-62.5, +/-250, +/-500 and
 +/-875 ps, with the hold capacitor's kT/C noise, an estimate from .noise. Its parameters
 come from block simulations with pi_core extracted at each corner. In the CI run of commit
-cc48ab6, at every corner each located shift is within one step (62.5 ps) of the true
+37aa30f, at every corner each located shift is within one step (62.5 ps) of the true
 shift. It is one step off only where an edge's two positions fall either side of a phase
 boundary, as the plot below shows. At typical the model's 16 sampling instants agree with
-the whole circuit's within 6.7 ps.
+the whole circuit's within 6.1 ps. The whole circuit's locate testbench, whose edge sits at
+the same time at every corner, reads a 250 ps shift as 250 ps at typ, slow_cold and
+fast_cold, and as 187.5 ps at slow_hot, where its edge lies within a few picoseconds of a
+sampling instant.
 
 Logic
 -----
 
 casweep_ctrl takes 402 cells and 7,394 um2 of the kit's standard cells when it is taken
 through the stock OpenROAD flow on its own, on a 140 x 140 um die (CI run of commit
-cc48ab6). Its constraints are CKL at 2 ns, every output within 1.0 ns of the rising CKL,
+37aa30f). Its constraints are CKL at 2 ns, every output within 1.0 ns of the rising CKL,
 and DEC valid 150 ps before the falling CKL that captures it. It meets them at the slow
 and the fast corner with a 5 % derate, with 2.3 ps of setup slack at the slow corner.
 
@@ -161,7 +164,7 @@ Specification
 -------------
 
 The table gives every row of the specification from signoff's table of the CI run of
-commit cc48ab6, whose verdict was SIGNOFF PASS. Every testbench that contains pi_core
+commit 37aa30f, whose verdict was SIGNOFF PASS. Every testbench that contains pi_core
 simulates its extracted netlist (capacitance only), and every other block is simulated
 from its schematic with estimated wire loads. The last column says which netlist a row
 comes from: the schematic, the schematic with pi_core extracted, the model (whose
@@ -183,38 +186,38 @@ logic's rows run once and are filed under typ. The table is written by
      - From
    * - smallest of the 16 sampling-instant steps
      - at least 47.5
-     - 51.938
+     - 59.088
      - ps
-     - fast_cold
+     - slow_hot
      - met
      - schematic with pi_core extracted
    * - largest of the 16 sampling-instant steps
      - at most 77.5
-     - 71.542
+     - 67.029
      - ps
-     - fast_cold
+     - slow_cold
      - met
      - schematic with pi_core extracted
    * - share of mismatch samples whose 16 steps all lie within 62.5 +/- 25 ps
      - at least 0.95
      - 0.95
      -
-     - slow_cold, mean of 40 samples
+     - slow_hot, mean of 40 samples
      - met
      - schematic with pi_core extracted
    * - smallest step, stretch goal of 62.5 - 8 ps
      - at least 54.5
-     - 51.938
+     - 59.088
      - ps
-     - fast_cold
-     - missed (stretch)
+     - slow_hot
+     - met (stretch)
      - schematic with pi_core extracted
    * - largest step, stretch goal of 62.5 + 8 ps
      - at most 70.5
-     - 71.542
+     - 67.029
      - ps
-     - fast_cold
-     - missed (stretch)
+     - slow_cold
+     - met (stretch)
      - schematic with pi_core extracted
    * - comparator strobes from reset release to the done flag
      - at most 64
@@ -246,9 +249,9 @@ logic's rows run once and are filed under typ. The table is written by
      - schematic with pi_core extracted
    * - located shift of an edge moved 250 ps later
      - at least 187.5, at most 312.5
-     - 250
+     - 187.5
      - ps
-     - typ
+     - slow_hot
      - met
      - schematic with pi_core extracted
    * - held-sample error less its error at 0.6 V, largest over 0.2 to 1.0 V
@@ -267,14 +270,14 @@ logic's rows run once and are filed under typ. The table is written by
      - schematic
    * - total power
      - at most 8
-     - 7.5925
+     - 7.4556
      - mW
      - typ
      - met
      - schematic with pi_core extracted, logic synthesised
    * - largest model error on the 16 sampling instants, slow ramp
      - at most 10
-     - 6.721
+     - 6.0678
      - ps
      - typ
      - met
@@ -351,7 +354,7 @@ logic's rows run once and are filed under typ. The table is written by
      - schematic
    * - root switch inside the window where both halves are low, least margin to its edges
      - at least 60
-     - 65.844
+     - 65.15
      - ps
      - fast_cold
      - met
@@ -378,9 +381,9 @@ Plots
 Every plot below is written by ``make plots RUN=FOLDER`` from the folder of a whole
 signoff run, except the pi_core layout, which ``make layout`` draws. Each plot's title
 names its testbench, corner and netlist. The plots shown here come from the CI run of
-commit cc48ab6 (``make plots RUN=build/signoff/casweep`` in its clone). The steps plot
+commit 37aa30f (``make plots RUN=build/signoff/casweep`` in its clone). The steps plot
 also reads the schematic steps of ``make steps-schematic``, which ran on the circuit of
-commit a26fef1, since unchanged.
+commit e3c2c00.
 
 Both sweeps of the locate testbench at typical are shown below against the sampling
 instant, which is the switch node seen in equivalent time. The edge is moved 250 ps later

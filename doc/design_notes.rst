@@ -345,7 +345,8 @@ Mixed phases at ff, 1.32 V and 125 C
   neighbours. The stage 1 mixed phases, by the same fight between the lagging NMOS and the
   leading PMOS, sat from -8.0 ps (slow_cold) to +1.3 ps from theirs.
 - Each change below was simulated alone with pi_phases at the 16 corners, on the extracted
-  netlist with the changed devices resized in it. A leading NMOS of 2.4 um in place of
+  netlist of commit 7918fbe with the changed devices resized in it by a script outside the
+  repository. A leading NMOS of 2.4 um in place of
   2.08 moved ph3 4 to 5 ps earlier at every corner alike. A lagging PMOS of 3.0 um in place
   of 4.4 moved it 7 ps earlier at ff and 1 ps at slow_cold, so its spread fell from 18.8 to
   13.2 ps. Stage 2 rings of 0.6 and 1.1 kohm in place of 0.8 moved it by 0.7 ps or less.
@@ -354,10 +355,12 @@ Mixed phases at ff, 1.32 V and 125 C
 - The fight now decides less. In stage 1 the lagging NMOS of each mixed pair is 0.9 um
   (was 1.3) and the leading PMOS 4.3 um (was 5.2), which recentres it. In the four stage
   2 mixers led by a mixed phase the lagging PMOS is 2.4 um (was 4.4) and the leading NMOS
-  2.1 um (was 2.08). Over the 16 corners ph3 now sits within -4.5 to +5.6 ps of the
-  midpoint and the stage 1 mixed phases within -2.4 to +2.8 ps, and pi_core's steps on
-  the redrawn layout lie within 57.4 to 69.6 ps. This first attempt met the row, so no
-  other was made.
+  2.1 um (was 2.08). On the redrawn layout, with pi_phases at the 16 corners (a
+  configuration outside the repository that adds the crossings to pi_core.toml), ph3 now
+  sits within -4.5 to +5.6 ps of the midpoint and the stage 1 mixed phases within -2.4 to
+  +2.8 ps, and pi_core's steps lie within 57.4 to 69.6 ps, as `make crossed` and
+  pi_core.toml in CI give them too. This first attempt met the row, so no other was
+  made.
 - pi_core's mismatch, 20 samples at each slow corner on the extracted layout (``signoff
   sim signoff/pi_core.toml pi_phases --corner slow_cold,slow_hot --samples 20``, before on
   commit 7918fbe):

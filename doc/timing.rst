@@ -113,7 +113,7 @@ Timing per corner
 -----------------
 
 Each row comes from the nominal runs of the steps and cal testbenches in
-`bash .ci/run` on a clean clone of commit e6f2fa1, with pi_core extracted from its
+`bash .ci/run` on a clean clone of commit 37aa30f, with pi_core extracted from its
 layout and every other block from its schematic. All times are in picoseconds.
 
 .. list-table::
@@ -134,55 +134,55 @@ layout and every other block from its schematic. All times are in picoseconds.
      - 294
      - 398
      - 49.8
-     - 235
+     - 234
      - 123
-     - 145
+     - 144
      - 270
-     - 729
+     - 730
      - 429
      - 1331
    * - slow_hot
      - 462
      - 625
-     - 48.2
-     - 81
+     - 48.4
+     - 83
      - 188
      - 332
-     - 166
-     - 275
+     - 167
+     - 274
      - 687
      - 938
    * - slow_cold
      - 462
      - 625
      - 52.8
-     - 107
+     - 106
      - 191
-     - 268
+     - 266
      - 124
-     - 447
+     - 444
      - 942
      - 695
    * - fast_cold
-     - 198
-     - 268
+     - 199
+     - 269
      - 49.7
-     - 320
+     - 319
      - 83
-     - 66
-     - 331
-     - 978
+     - 65
+     - 327
+     - 983
      - 303
      - 1536
 
-At fast_cold the root comes earliest, 66 ps after the later half falls, which is the
+At fast_cold the root comes earliest, 65 ps after the later half falls, which is the
 least margin to the window at any corner. At slow_cold the halves are high for 53 % of
 the period and the root switches 124 ps before the window closes.
 
 In the mismatch samples of the steps testbench of the same run, the root stayed at least
-133 ps inside its window at slow_hot and 78 ps at slow_cold. Q settled less than 60 ps
-before y fell in 7 of the 40 samples at slow_hot (50 ps at the least), under the rule
-above, while the root still switched 155 ps or more inside its window in those seven.
+133 ps inside its window at slow_hot and 86 ps at slow_cold. Q settled less than 60 ps
+before y fell in 5 of the 40 samples at slow_hot (56 ps at the least), under the rule
+above, while the root still switched 152 ps or more inside its window in those five.
 
 During calibration the comparator's inputs lie within a fraction of a trim step of each
 other, so it can resolve late. In the cal testbench's mismatch samples of the same run,
