@@ -497,8 +497,8 @@ Entry 39 came from a run at a crossing of the ranges that the locked corners lea
      - Fix
      - Covered by
    * - 39
-     - At ff, 1.32 V and 125 C the steps ran from 46.9 to 78.6 ps, because the mixers led
-       by a stage 1 mixed phase came 15 ps late.
+     - At ff, 1.32 V and 125 C the steps ran 46.9 to 78.6 ps, because mixers led by a
+       stage 1 mixed phase came 15 ps late.
      - minor
      - Narrower fighting devices in the mixers
-     - pi_phases at ff_hot_high in CI, `make crossed`
+     - pi_phases at ff_hot_high, `make crossed`
